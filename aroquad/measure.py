@@ -91,6 +91,18 @@ def phase_deg(i, q, t0, frequency):
     return wrap_deg(math.degrees(math.atan2(i, q)) - 360.0 * frequency * t0)
 
 
+def phase_ab_deg(runs, t0, frequency):
+    """Phase of the 1f from (A - B) / 2, the two runs with the 2f at the same sign: the offset and the
+    2f leak cancel, the log's 1f x 2f product stays."""
+    for name in ("A", "B"):
+        pair = runs.get(name)
+        if pair is None or len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+            raise MeasureError(f"run {name} has no finite I and Q")
+    i = (runs["A"][0] - runs["B"][0]) / 2
+    q = (runs["A"][1] - runs["B"][1]) / 2
+    return phase_deg(i, q, t0, frequency)
+
+
 def phase_error_deg(measured, predicted):
     return abs(wrap_deg(measured - predicted))
 

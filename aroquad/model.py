@@ -391,3 +391,13 @@ def first_harmonic(positive, negative):
     if len(positive) != 2 or len(negative) != 2 or not all(math.isfinite(value) for value in values):
         raise ModelError("each run needs a finite I and Q")
     return ((positive[0] - negative[0]) / 2, (positive[1] - negative[1]) / 2)
+
+
+def pair_spreads_pct(steps):
+    """Spread of the integrator step a within the I pair (0, 180) and the Q pair (90, 270), in % of the
+    pair's mean: a step mismatch turns a change of the 2f's level at the sampler into I and Q until the
+    integrators settle."""
+    steps = tuple(steps)
+    if len(steps) != 4 or not all(math.isfinite(a) and 0 < a < 1 for a in steps):
+        raise ModelError("four integrator steps between 0 and 1 are needed")
+    return tuple(200 * abs(steps[k] - steps[k + 2]) / (steps[k] + steps[k + 2]) for k in (0, 1))

@@ -56,9 +56,16 @@ def run(deck_text, folder, names):
 # The whole channel with its co-simulated logic
 # ------------------------------------------------------------------------------------------------
 
+def channel_analog_include():
+    """The include line of the channel's analog part."""
+    return f'.include "{ROOT / "spice/channel_analog.sp"}"'
+
+
 def channel_text():
-    """spice/channel.sp with the co-simulated logic linked into the run folder."""
-    return (ROOT / "spice/channel.sp").read_text().replace("$ROOT/build/rtl/aroquad_cosim.vvp", "./logic.vvp")
+    """The channel's analog part and top, spice/channel.sp, with the co-simulated logic linked into the
+    run folder."""
+    top = (ROOT / "spice/channel.sp").read_text().replace("$ROOT/build/rtl/aroquad_cosim.vvp", "./logic.vvp")
+    return f"{channel_analog_include()}\n{top}"
 
 
 def link_logic(folder):

@@ -77,7 +77,7 @@ def ac_deck(env):
     """Pixel and amplifier with the bank loading the amplifier: demodulator 0 tracks, the rest hold."""
     return f"""aroquad channel .ac reference
 {common(env)}
-{(ROOT / 'spice/channel.sp').read_text().split('* Whole channel')[0]}
+{runs.channel_analog_include()}
 IPH     pd 0 DC {IPH} AC 1
 Xana    pd ibias lo lo lo lo lo {code_nodes('i', CODE)} {code_nodes('q', CODE)}
 +       hi lo lo lo hi lo lo lo lo lo lo lo cmpout vdd 0 channel_analog
@@ -238,7 +238,7 @@ def main():
     if arguments.phase:
         ac = runs.run(ac_deck(env), base / "ac", ["ph1", "ph2", "ph3", "mag1"])
         t0 = times[0]
-        measured = measure.phase_deg(*results["A"], t0, FMOD)
+        measured = measure.phase_ab_deg(results, t0, FMOD)
         predicted = measure.wrap_deg(ac["ph1"])
         print(f"phase_deg = {measured:.3f}")
         print(f"phase_ac_deg = {predicted:.3f}")

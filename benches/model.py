@@ -138,6 +138,16 @@ def stimulus(name, modulation_zero):
                               channel.SLOT0, channel.FADE)
 
 
+def print_steps(steps):
+    """Each integrator's step a and time constant, and the step's spread within each pair."""
+    for k, a in enumerate(steps):
+        print(f"tau{k}_periods = {1 / a:.4f}")
+        print(f"step{k} = {a:.6f}")
+    spread_i, spread_q = behaviour.pair_spreads_pct(steps)
+    print(f"step_spread_i_pct = {spread_i:.4f}")
+    print(f"step_spread_q_pct = {spread_q:.4f}")
+
+
 # ------------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------------
@@ -145,9 +155,18 @@ def stimulus(name, modulation_zero):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--periods", type=int, default=60)
+    parser.add_argument("--maps-only", action="store_true", help="only the bank's one-period maps and their pair spreads")
     arguments = parser.parse_args()
     env = runs.environment()
     base = Path(env["SIGNOFF_DIR"])
+
+    if arguments.maps_only:
+        with ThreadPoolExecutor(PROCESSES) as pool:
+            bank_jobs = [pool.submit(runs.run, bank_deck(env, run, start), base / f"bank{run}", bank_names(run))
+                         for run, start in enumerate(BANK_STARTS)]
+            bank = {name: value for job in bank_jobs for name, value in job.result().items()}
+        print_steps(integrator_steps(bank))
+        return
 
     # block simulations first, as they fail fast; one thread each, two at a time
     with ThreadPoolExecutor(PROCESSES) as pool:
@@ -199,8 +218,7 @@ def main():
     print(f"settled_tran_pct = {100 * behaviour.settled_fraction(first_tran, front_end, channel.IPH, channel.M1):.3f}")
     print(f"ac_gain_mv_per_pct = {1e3 * abs(front_end.response[0]) * channel.IPH * 0.01:.4f}")
     print(f"h3_over_h1 = {abs(front_end.response[2]) / abs(front_end.response[0]):.4f}")
-    for k, a in enumerate(bank_model.steps):
-        print(f"tau{k}_periods = {1 / a:.4f}")
+    print_steps(bank_model.steps)
     print(f"theta0_deg = {measure.wrap_deg(360 * channel.FMOD * t0):.3f}")
     skew = max(abs(a - b) for a, b in zip(timings["A"].sampling, timings["B"].sampling))
     print(f"sampling_ab_ns = {1e9 * skew:.3f}")

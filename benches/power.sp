@@ -11,6 +11,7 @@ aroquad channel power in normal operation
 .include ../spice/trim_dac.sp
 .include ../spice/cmp_mux.sp
 .include ../spice/comparator.sp
+.include ../spice/channel_analog.sp
 .include ../spice/channel.sp
 
 * supplies and bias current: IBIAS is drawn from VDD, so VDD's current holds it

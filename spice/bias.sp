@@ -1,8 +1,12 @@
 * ================================================================================================
 * bias.sp -- reference mirrors, common mode VREF and trim swing VT = VDD / 2
 * ================================================================================================
-* Ports: IBIAS VBN VBP VREF VT VDD VSS
 .subckt bias IBIAS VBN VBP VREF VT VDD VSS
+X1 IBIAS VBN VBP VREF VT VT VDD VSS bias_core
+.ends bias
+
+* VT follower's loop held open at its inverting gate (VTFB): benches put a loop probe between VT and VTFB.
+.subckt bias_core IBIAS VBN VBP VREF VT VTFB VDD VSS
 * reference diode: 1 uA per device of this size, L = 4 um for mirror accuracy
 XN0  IBIAS IBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 * gate filter: keeps the reference's noise off the mirrors
@@ -33,10 +37,10 @@ XP3  TAIL  VBP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1    L=4    nf=1 ad=0.29   
 * Input pair: low threshold, well on the common source, for headroom under the tail at 1.62 V;
 * W L = 8 um2 each for ~2 mV of offset sigma (estimate).
 XI1  MIR   VTH   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2  VT    VT    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI2  VT    VTFB  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mirror load: L = 4 for output resistance and matching; sinks up to the tail current
 XL1  MIR   MIR   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 XL2  VT    MIR   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 * Hold capacitor: takes the toggles' charge (30 to 55 mV dip at 32 units) and is the follower's dominant pole
 XC3  VT    VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends bias
+.ends bias_core

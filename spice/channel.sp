@@ -1,7 +1,7 @@
 * ================================================================================================
 * channel.sp -- aroquad column channel, top level
 * ================================================================================================
-* Benches include this file and the leaf blocks; signoff supplies the blocks' netlists.
+* Benches include this file, channel_analog.sp and the leaf blocks; signoff supplies the blocks' netlists.
 
 * ------------------------------------------------------------------------------------------------
 * Logic in co-simulation
@@ -14,37 +14,6 @@
 .model channel_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * ------------------------------------------------------------------------------------------------
-* Analog part: everything but the clock path and the logic
-* ------------------------------------------------------------------------------------------------
-.subckt channel_analog PD IBIAS MUTE SELQ CMPEN CMPCLK HALF
-+ TI5 TI4 TI3 TI2 TI1 TI0 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
-+ P1_0 P1_1 P1_2 P1_3 P1E_0 P1E_1 P1E_2 P1E_3 P2_0 P2_1 P2_2 P2_3 CMPOUT VDD VSS
-
-* bias and pixel
-Xbias   IBIAS vbn vbp vref vt VDD VSS                              bias
-Xpixel  PD col VDD VDD vbp VDD VSS                                 pixel
-* Column wire estimate: 64 rows of 25 um pitch, about 0.4 pF.
-Ccol    col VSS 0.4p
-
-* amplifier
-Xhda    col aout vref MUTE vbn VDD VSS                             hda
-
-* demodulators at 0, 90, 180 and 270 degrees
-Xd0     aout v0   P1_0 P1E_0 P2_0 tx0 VSS                          demod
-Xd90    aout v90  P1_1 P1E_1 P2_1 tx1 VSS                          demod
-Xd180   aout v180 P1_2 P1E_2 P2_2 tx2 VSS                          demod
-Xd270   aout v270 P1_3 P1E_3 P2_3 tx3 VSS                          demod
-
-* trim of the I and Q pairs
-XtrimI  TI5 TI4 TI3 TI2 TI1 TI0 HALF P1_0 P2_0 P1_2 P2_2 tx0 tx2 vt VDD VSS trim_dac
-XtrimQ  TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 HALF P1_1 P2_1 P1_3 P2_3 tx1 tx3 vt VDD VSS trim_dac
-
-* comparator and its mux
-Xmux    SELQ CMPEN v0 v90 v180 v270 vref inp inn VDD VSS           cmp_mux
-Xcmp    inp inn CMPCLK CMPOUT VDD VSS                              comparator
-.ends channel_analog
-
-* ------------------------------------------------------------------------------------------------
 * Whole channel
 * ------------------------------------------------------------------------------------------------
 .subckt channel PD CLK_IN RST_N IBIAS MUTE SELQ CMPEN CMPCLK HALF
@@ -54,6 +23,11 @@ Xcmp    inp inn CMPCLK CMPOUT VDD VSS                              comparator
 Xclk    CLK_IN clk VDD VSS                                         clkbuf
 * Wire estimate from the clock buffer to the logic.
 Cclk    clk VSS 0.1p
+* Phase bus from the logic's cells to the non-overlap stage: 50 um at 0.2 fF per um.
+Cph0    ph0 VSS 10f
+Cph1    ph1 VSS 10f
+Cph2    ph2 VSS 10f
+Cph3    ph3 VSS 10f
 Ain     [RST_N clk] [rst_d clk_d]                                  channel_to_logic
 Alogic  [rst_d clk_d] [ph3_d ph2_d ph1_d ph0_d] null               channel_logic
 Aout    [ph3_d ph2_d ph1_d ph0_d] [ph3_b ph2_b ph1_b ph0_b]        channel_from_logic

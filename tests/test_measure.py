@@ -152,3 +152,32 @@ def test_largest_magnitude_in_either_order_and_sign():
 def test_largest_magnitude_refuses_no_or_garbled_readings(values):
     with pytest.raises(measure.MeasureError):
         measure.largest_magnitude(values)
+
+
+def _pair(amplitude, phi, t0, offset=(0.0, 0.0), leak=(0.0, 0.0)):
+    angle = math.radians(360.0 * FREQUENCY * t0 + phi)
+    return (2 * amplitude * math.sin(angle) + offset[0] + leak[0], 2 * amplitude * math.cos(angle) + offset[1] + leak[1])
+
+
+@pytest.mark.parametrize("phi", [-150.0, -20.0, 75.0])
+def test_phase_ab_cancels_offset_and_leak(phi):
+    t0 = 1.7e-6
+    offset, leak = (0.4e-3, -0.3e-3), (0.2e-3, 0.1e-3)
+    runs = {"A": _pair(9e-3, phi, t0, offset, leak), "B": _pair(-9e-3, phi, t0, offset, leak)}
+    assert measure.phase_ab_deg(runs, t0, FREQUENCY) == pytest.approx(phi, abs=1e-9)
+    # run A alone carries the offset and reads off by more than a tenth of a degree
+    assert abs(measure.phase_deg(*runs["A"], t0, FREQUENCY) - phi) > 0.1
+
+
+def test_phase_ab_takes_a_minus_b_not_b_minus_a():
+    t0 = 0.0
+    runs = {"A": _pair(9e-3, 30.0, t0), "B": _pair(-9e-3, 30.0, t0)}
+    swapped = {"A": runs["B"], "B": runs["A"]}
+    assert measure.phase_error_deg(measure.phase_ab_deg(swapped, t0, FREQUENCY), 30.0) == pytest.approx(180.0)
+
+
+def test_phase_ab_needs_both_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_ab_deg({"A": (1e-3, 1e-3)}, 0.0, FREQUENCY)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_ab_deg({"A": (1e-3, float("nan")), "B": (0.0, 0.0)}, 0.0, FREQUENCY)

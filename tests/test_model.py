@@ -324,3 +324,17 @@ def test_first_harmonic_is_half_the_difference():
 def test_settled_fraction_against_the_ac_steady_state():
     front = flat()
     assert model.settled_fraction((3e-3, 4e-3), front, IPH, 0.01) == pytest.approx(5e-3 / (2 * GAIN * IPH * 0.01))
+
+
+def test_pair_spreads_take_0_180_and_90_270():
+    spreads = model.pair_spreads_pct((0.0250, 0.0240, 0.0245, 0.0240))
+    assert spreads[0] == pytest.approx(200 * 0.0005 / 0.0495)
+    assert spreads[1] == pytest.approx(0.0)
+    assert model.pair_spreads_pct((0.0245, 0.0240, 0.0250, 0.0240))[0] == pytest.approx(spreads[0])
+
+
+def test_pair_spreads_refuse_a_missing_or_bad_step():
+    with pytest.raises(model.ModelError):
+        model.pair_spreads_pct((0.025, 0.025, 0.025))
+    with pytest.raises(model.ModelError):
+        model.pair_spreads_pct((0.025, float("nan"), 0.025, 0.025))
