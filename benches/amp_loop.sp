@@ -15,18 +15,22 @@ IB    VDD   IBIAS 1u
 RB    VDD   IBIAS 100meg
 XBIAS IBIAS VBN   VBP   VREF  VT    VDD   0     bias
 
-* controls through kit cells: enable, select and the bank's switches high; MUTE from MSRC
+* controls through kit cells: enable, select and the bank's switches high, the select's
+* complement low; MUTE from MSRC
 RHI   VDD   HI_IN 1k
 XHI   HI_IN 0     0     VDD   VDD   HI    sky130_fd_sc_hd__buf_2
 VMU   MSRC  0     0
 RMU   MSRC  MU_IN 1k
 XMU   MU_IN 0     0     VDD   VDD   MUTE  sky130_fd_sc_hd__buf_2
+VLO   LO_IN0 0    0
+RLO   LO_IN0 LO_IN 1k
+XLOS  LO_IN 0     0     VDD   VDD   LO    sky130_fd_sc_hd__buf_2
 
 * photodiode and pixel
 XPD   0     PD    sky130_fd_pr__model__parasitic__diode_pd2nw area=343 perim=74
 IPH   PD    0     20n
 RPH   PD    0     1g
-XPIX  PD    COL   HI    HI    VBP   VDD   0     pixel
+XPIX  PD    COL   HI    HI    LO    VBP   VDD   0     pixel
 
 * column wire estimate: 64 rows
 CCOL  COL   0     0.4p
@@ -43,8 +47,19 @@ XBOT  BOT   HI    0     0     sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29
 XCT   SAMP  TX    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XTXR  TX    HI    0     0     sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* reltol 1e-5: at 1e-3 the device currents of the operating point are only good to ~0.6 nA
+.options reltol=1e-5
+
 .control
 save DRIVE AOUT vx#branch
+* output branch balance at the operating point: the OTA's output pfet and cascode nfet less what
+* the pseudo-resistor, the reset switch and the deep n-well junction take from OUT
+op
+let i_out = @m.xamp.x2.xm8.msky130_fd_pr__pfet_01v8[id] - @m.xamp.x2.xm9.msky130_fd_pr__nfet_01v8[id]
+let i_fb  = @m.xamp.xpr2.msky130_fd_pr__pfet_01v8[id] - @m.xamp.xrs.msky130_fd_pr__nfet_01v8[id]
+let i_dnw = -@d.xamp.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+let out_imbalance_na = abs(i_out - i_fb - i_dnw) * 1e9
+print out_imbalance_na
 * normal operation: voltage injection (ac1), current injection (ac2)
 alter VX acmag = 1
 ac dec 40 1k 1g

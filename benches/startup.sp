@@ -25,7 +25,7 @@ XMU   MU_IN 0     0     VDD   VDD   MUTE  sky130_fd_sc_hd__buf_2
 XPD   0     PD    sky130_fd_pr__model__parasitic__diode_pd2nw area=343 perim=74
 IPH   PD    0     20n
 RPH   PD    0     1g
-XPIX  PD    COL   HI    HI    VBP   VDD   0     pixel
+XPIX  PD    COL   HI    HI    0     VBP   VDD   0     pixel
 
 * column wire estimate: 64 rows
 CCOL  COL   0     0.4p

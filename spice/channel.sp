@@ -22,7 +22,7 @@
 
 * bias and pixel
 Xbias   IBIAS vbn vbp vref vt VDD VSS                              bias
-Xpixel  PD col VDD VDD vbp VDD VSS                                 pixel
+Xpixel  PD col VDD VDD VSS vbp VDD VSS                             pixel
 * Column wire estimate: 64 rows of 25 um pitch, about 0.4 pF.
 Ccol    col VSS 0.4p
 

@@ -1,7 +1,6 @@
 * ================================================================================================
 * hda.sp -- hysteretic differentiating amplifier: capacitive-feedback OTA, gain 32
 * ================================================================================================
-* Ports: IN OUT VREF MUTE VBN VDD VSS
 .subckt hda IN OUT VREF MUTE VBN VDD VSS
 X1 IN OUT OUT VREF MUTE VBN VDD VSS hda_core
 .ends hda
@@ -50,8 +49,14 @@ XPR2 MID   MID   OUT  OUT  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122  
 * reset switch: ~2 kOhm at the low common mode, for the unity-gain margin. In deep n-well, its
 * p-well on OUT, for the same reason; no body effect.
 XRS  SUMN  MUTE  OUT  OUT  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
-* load capacitor: sets the closed-loop bandwidth
-XCL     OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* Its deep n-well (5 x 5 um with the n-well ring) is tied to OUT too, which shorts the p-well to
+* deep n-well junction. With the deep n-well on VDD, that junction's kit model (pw2dn: series
+* resistance 9e-10 Ohm per um2, 1e10 S for this well) sits on OUT; in double precision OUT's own
+* conductances vanish beside it, the operating point keeps a KCL gap of 0.3 uA at the OTA output
+* and the gain reads 5.6 dB low. Deep n-well to substrate, its series resistance on VSS:
+XDNW VSS   OUT   sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
+* load capacitor: sets the closed-loop bandwidth, 430 to 510 kHz at 20 nA with the pixel
+XCL     OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 X2 SUMN VREF DRIVE VBN VDD VSS hda_ota
 .ends hda_core
 
