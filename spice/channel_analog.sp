@@ -10,7 +10,7 @@
 
 * bias and pixel
 Xbias   IBIAS vbn vbp vref vt VDD VSS                              bias
-Xpixel  PD col VDD VDD vbp VDD VSS                                 pixel
+Xpixel  PD col VDD VDD VSS vbp VDD VSS                             pixel
 
 * amplifier
 Xhda    col aout vref MUTE vbn VDD VSS                             hda
