@@ -73,16 +73,38 @@ Xhi     vdd   0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 # .ac reference of pixel and amplifier
 # ------------------------------------------------------------------------------------------------
 
-def ac_deck(env):
+def ac_circuit(env):
     """Pixel and amplifier with the bank loading the amplifier: demodulator 0 tracks, the rest hold."""
-    return f"""aroquad channel .ac reference
-{common(env)}
+    return f"""{common(env)}
 {runs.channel_analog_include()}
 IPH     pd 0 DC {IPH} AC 1
 Xana    pd ibias lo lo lo lo lo {code_nodes('i', CODE)} {code_nodes('q', CODE)}
 +       hi lo lo lo hi lo lo lo lo lo lo lo cmpout vdd 0 channel_analog
 Ccmp    cmpout 0 5f
+* reltol 1e-5: at 1e-3 the device currents of the operating point are only good to ~0.6 nA
+.options reltol=1e-5
+"""
+
+
+def balance_control():
+    """Control lines: the amplifier's output branch balance at the operating point, the OTA's output
+    pfet and cascode nfet less what the pseudo-resistor, the reset switch and the deep n-well
+    junction take from OUT. A wrong operating point shows here as a KCL gap of tens of nA."""
+    hda = "xana.xhda.x1"
+    return f"""op
+let i_out = @m.{hda}.x2.xm8.msky130_fd_pr__pfet_01v8[id] - @m.{hda}.x2.xm9.msky130_fd_pr__nfet_01v8[id]
+let i_fb  = @m.{hda}.xpr2.msky130_fd_pr__pfet_01v8[id] - @m.{hda}.xrs.msky130_fd_pr__nfet_01v8[id]
+let i_dnw = -@d.{hda}.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+let out_imbalance_na = abs(i_out - i_fb - i_dnw) * 1e9
+print out_imbalance_na"""
+
+
+def ac_deck(env):
+    """The .ac reference: phase and gain of AOUT per unit photocurrent at 1f to 3f."""
+    return f"""aroquad channel .ac reference
+{ac_circuit(env)}
 .control
+{balance_control()}
 ac lin 3 {FMOD} {3 * FMOD}
 let phase = 180 / pi * cph(v(xana.aout))
 let gain = mag(v(xana.aout))
@@ -236,7 +258,8 @@ def main():
     print(f"spacing_err_ns = {1e9 * skew:.3f}")
 
     if arguments.phase:
-        ac = runs.run(ac_deck(env), base / "ac", ["ph1", "ph2", "ph3", "mag1"])
+        ac = runs.run(ac_deck(env), base / "ac", ["ph1", "ph2", "ph3", "mag1", "out_imbalance_na"])
+        print(f"out_imbalance_na = {ac['out_imbalance_na']:.5f}")
         t0 = times[0]
         measured = measure.phase_ab_deg(results, t0, FMOD)
         predicted = measure.wrap_deg(ac["ph1"])

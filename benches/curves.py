@@ -19,9 +19,9 @@ from aroquad import measure, runs  # noqa: E402
 
 def ac_sweep_deck(env):
     """The channel bench's .ac reference, swept in decades."""
-    deck = channel.ac_deck(env)
-    head, control = deck.split(".control", 1)
-    return head + f""".control
+    return f"""aroquad front-end response
+{channel.ac_circuit(env)}
+.control
 ac dec 20 1k 10meg
 let gain = mag(v(xana.aout))
 let phase = 180 / pi * cph(v(xana.aout))

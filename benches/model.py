@@ -49,13 +49,12 @@ BANK_APART = 0.2                # least difference of the first readings of the 
 
 def ac_deck(env):
     """The channel bench's .ac reference, read at 1f to 7f as real and imaginary parts."""
-    setup = channel.ac_deck(env)
-    if setup.count(".control") != 1:
-        raise runs.RunError("channel.ac_deck has no single .control block")
     harmonics = behaviour.HARMONICS
     measures = "\n".join(f"meas ac hr{k} find hre at={k * channel.FMOD}\nmeas ac hi{k} find him at={k * channel.FMOD}"
                          for k in range(1, harmonics + 1))
-    return f"""{setup.split('.control')[0]}.control
+    return f"""aroquad model: front end at 1f to {harmonics}f
+{channel.ac_circuit(env)}
+.control
 ac lin {harmonics} {channel.FMOD} {harmonics * channel.FMOD}
 let hre = real(v(xana.aout))
 let him = imag(v(xana.aout))

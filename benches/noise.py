@@ -73,10 +73,7 @@ def capacitor_units():
 def deck(env, temp, units):
     """The channel's .ac set-up with a shot-noise source, the demodulator's MIM sizes to measure,
     .ac and .noise."""
-    setup = channel.ac_deck(env)
-    if setup.count(".control") != 1:
-        raise runs.RunError("channel.ac_deck has no single .control block")
-    circuit = setup.split(".control")[0].split("\n", 1)[1]
+    circuit = channel.ac_circuit(env)
     # RSHOT alone on its node: 4kTR at the corner's temperature, times GSHOT^2, is 2qI.
     gshot = math.sqrt(noise.shot_density(IPH) / (4 * noise.BOLTZMANN * (temp + noise.KELVIN) * RSHOT))
     probes = "\n".join(f"VU{k}     u{k} 0 DC 0.5 AC 1\nXU{k}     u{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"
@@ -94,6 +91,7 @@ GSHOT   pd 0 shot 0 {gshot:.9e}
 
 .control
 set num_threads=1
+{channel.balance_control()}
 ac lin 3 {FS} {3 * FS}
 let gain = mag(v(xana.aout))
 meas ac mag1 find gain at={FS}
@@ -112,7 +110,7 @@ def main():
     temp = corner_temperature(env)
     units, sizes = capacitor_units()
     folder = Path(env["SIGNOFF_DIR"]) / "noise"
-    values = runs.run(deck(env, temp, units), folder, ["mag1"] + [f"cu{k}" for k in range(len(units))])
+    values = runs.run(deck(env, temp, units), folder, ["mag1", "out_imbalance_na"] + [f"cu{k}" for k in range(len(units))])
     try:
         vectors = noise.read_raw((folder / RAW).read_bytes())
     except OSError as error:
@@ -143,6 +141,7 @@ def main():
     # figures, then the parts by block
     gain = values["mag1"] * IPH              # 1f amplitude at AOUT per unit modulation
     print("estimate: .noise at AOUT folded through the sampled pair and its average, plus kT/C; no periodic noise analysis")
+    print(f"out_imbalance_na = {values['out_imbalance_na']:.5f}")
     print(f"nem_pct = {noise.nem_pct(var_i, gain):.5f}")
     print(f"nem_aout_pct = {noise.nem_pct(var_aout, gain):.5f}")
     for label in [*GROUPS, "rest"]:

@@ -21,9 +21,12 @@ XHI   HI_IN 0     0     VDD   VDD   HI    sky130_fd_sc_hd__buf_2
 RMU   VDD   MU_IN 1k
 XMU   MU_IN 0     0     VDD   VDD   MUTE  sky130_fd_sc_hd__buf_2
 
-* photodiode: kit n-well diode, 20 nA with a parallel resistance
+* Photodiode: kit n-well diode, 20 nA with a parallel resistance. The light rises with the
+* supply, as the bias current does. With 20 nA from zero supply the photodiode forward-biases to
+* -0.29 V while the log element is off, and the kit junction's series resistance (900e-12 Ohm over
+* its area, 3e-12 Ohm here) leaves PD unresolved: the transient stalled at ss, 0 C, 1.98 V.
 XPD   0     PD    sky130_fd_pr__model__parasitic__diode_pd2nw area=343 perim=74
-IPH   PD    0     20n
+IPH   PD    0     PWL(0 0 10u 20n)
 RPH   PD    0     1g
 XPIX  PD    COL   HI    HI    0     VBP   VDD   0     pixel
 

@@ -19,9 +19,21 @@ AOUT sat 0.5 V above VREF at the operating point
 
 A pw2dn diode on AOUT cut the OTA's gain by 17 dB
   Seen: OTA gain 30.5 dB with the p-well/deep n-well diode on OUT, 47.6 dB without (scratch .ac, tt);
-  the output nfet carried 1.42 uA against 1.74 uA in the pfet.
-  Cause: not found; the diode alone shows no conduction in a separate deck.
-  Fix: the parasitic diode is left out of hda.sp (it hangs on a driven node); still open.
+  the output nfet carried 1.42 uA against 1.74 uA in the pfet. With the deep n-well on VDD the
+  amp_ac deck of the transmission-gate pixel showed a 315 to 371 nA gap at the OTA output and a gain
+  5.6 dB low at all three corners (scratch copies of amp_ac).
+  Cause: not the diode's current (1.3 pA) but its series resistance. Every parasitic diode of the
+  kit has rs = 900e-12 Ohm, divided by its area: 1e-10 Ohm for a 9 um2 p-well, a 1e10 S branch from
+  OUT to the diode's inner node. In double precision OUT's own conductances (~1e-8 S) vanish beside
+  it, the branch current is resolved only to ~0.5 uA, and the operating point passes its test with a
+  KCL gap at the OTA output. gmin = 1e-15, reltol 1e-6, gminsteps = 0 and a 1 GOhm path across Cf all
+  left ~346 nA; a diode with the same saturation current and rs = 0 left 1.4 pA. The earlier note
+  blamed the diode itself, which was wrong.
+  Fix: the reset switch's deep n-well is tied to OUT with its p-well, which shorts that junction, and
+  the deep n-well to substrate junction (ps2dn, its resistance on VSS) is in hda.sp. Every .ac deck
+  that holds the amplifier prints the branch balance (amp_ac, amp_loop, pixel_loop, frontend, the
+  channel's .ac reference and noise), with a project row of at most 1 nA each: 0.0001 to 0.0005 nA at
+  the three corners (amp_ac, amp_loop, pixel_loop).
 
 Unity-gain loop margin 48 deg with MUTE closed
   Seen: pm_mute_deg = 48.3 at tt (amp_loop), crossover 8.3 MHz.
@@ -327,15 +339,22 @@ Crossing corners
 Start-up transient stalls at ss, 0 C, 1.98 V
   Seen: the startup bench had not finished its 2 ms transient when signoff stopped it after 30
   minutes, at the slow_cold_high crossing (ss, res and cap high, 0 C, 1.98 V; ``make crossings``,
-  doc/crossings.rst). The row startup is unmeasured there. Every other row of the short benches was
-  met at that crossing, and the same bench settles in 4.37 us at ss, 70 C, 1.62 V and 2.83 us at
-  ss, 70 C, 1.98 V. Scratch runs of the same deck reached 8 us of the 10 us supply ramp in seconds
-  (VT still 3 mV, PD at -0.28 V) but not 11 us within 90 s, so the time step collapses near the end
-  of the ramp. After VT became VDD / 2 the same bench at the same crossing had still not finished
-  after 15 minutes and was stopped (``signoff sim signoff/aroquad.toml startup --corner ss_cold
-  --at vdd=1.98 --at temp=0``).
-  Cause: not found yet.
-  Fix: not fixed yet.
+  doc/crossings.rst), before and after VT became VDD / 2, and again with the transmission-gate select
+  (``signoff sim signoff/aroquad.toml startup --corner ss_cold --at vdd=1.98 --at temp=0``, stopped
+  after 5 minutes). Scratch copies of the deck reached 5.4 us (transmission-gate select) or 7.15 us
+  (nfet select) of the 10 us supply ramp in seconds, then took steps of 0.5 ps; the internal body
+  nodes of the kit's nfets alternated in sign from step to step.
+  Cause: with the full 20 nA of light from zero supply, PD forward-biases to -0.29 V while the log
+  element is still off (its gate FB waits for the bias mirrors). The kit's junction models carry a
+  series resistance of 900e-12 Ohm over the area, 3e-12 Ohm for the 343 um2 photodiode, so PD hangs
+  on a 4e11 S branch whose current is resolved only to microamperes, and the steps collapse once the
+  pixel loop starts to carry the light. A scratch copy with the light switched off (pixel disabled)
+  or without the amplifier finished; gear integration, KLU, reltol 1e-4, trtol 1 and smaller maximum
+  steps did not.
+  Fix: the startup bench raises the light with the supply over the same 10 us, as it does the bias
+  current. The same crossing then settles in 2.29 us (``signoff sim signoff/aroquad.toml startup
+  --corner ss_cold --at vdd=1.98 --at temp=0``); tt, ss_cold and ff_hot read 1.82, 4.34 and 0.44 us.
+  A start with the full light before the supply is not simulated.
 
 Start-up figure at fast_cold taken as lacking its unit
   Seen: settle_us = 0.55466 at the fast_cold crossing (ff, res and cap low, 0 C, 1.98 V), and
