@@ -16,6 +16,8 @@ PARTS = ("aroquad", "demod")
 FIGURES = {
     "comparator": [("offset_mv", "mV"), ("hysteresis_mv", "mV"), ("delay_ns", "ns"), ("kickback_mv", "mV"), ("idle_na", "nA")],
     "startup": [("vref_v", "V"), ("vt_v", "V")],
+    "vt_loop": [("dip_mv", "mV"), ("recover_ns", "ns")],
+    "frontend": [("upper_3db_khz_2n", "kHz"), ("upper_3db_khz_200n", "kHz"), ("resp_mv_per_pct_20n", "mV")],
 }
 
 COMMAND = re.compile(r"^\$ signoff sim (?P<config>\S+) (?P<benches>.+?) --corner (?P<corner>\S+) (?P<rest>.*)$")

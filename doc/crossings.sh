@@ -17,7 +17,7 @@ git describe --always --dirty > "$work/logs/commit"
 date -u +%Y-%m-%d > "$work/logs/date"
 
 # Benches of the schematic channel, and the drawn demodulator's
-channel_benches="amp_ac amp_loop pixel_loop startup comparator power noise"
+channel_benches="amp_ac amp_loop pixel_loop frontend startup vt_loop phases comparator power noise"
 demod_benches="demod_step"
 
 # name            corner      temp  vdd
