@@ -41,6 +41,7 @@ BANK_READS = tuple((first, last + (BANK_SHARES - 1) * channel.PERIOD)
                    for first, last in ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6)))
 BANK_STARTS = (0.35, 0.65)      # integrator start values of the two runs, AOUT at 0.5 V
 BANK_APART = 0.2                # least difference of the first readings of the two runs
+MAP_STARTS = (0.2, 0.8)         # starts of the maps-only runs
 
 
 # ------------------------------------------------------------------------------------------------
@@ -64,7 +65,7 @@ let him = imag(v(xana.aout))
 """
 
 
-def bank_deck(env, run, start):
+def bank_deck(env, run, start, reltol=None):
     """The bank bench's circuit at code 32 from one integrator start value, run to two shares past
     each integrator's first reading."""
     text = (ROOT / "benches/bank.sp").read_text()
@@ -95,10 +96,12 @@ def bank_deck(env, run, start):
     reads = "\n".join(f"meas tran r{run}_{k}_{n} find v(out{k}) at={at}"
                       for k, pair in enumerate(BANK_READS) for n, at in enumerate(pair))
     body = "\n".join(kept)
+    tolerance = f".options reltol={reltol:g}" if reltol else ""
     return f"""{lines[0]}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
 {body}
+{tolerance}
 
 .control
 save v(out0) v(out1) v(out2) v(out3)
@@ -160,9 +163,11 @@ def main():
     base = Path(env["SIGNOFF_DIR"])
 
     if arguments.maps_only:
+        # Resolution of a: ngspice's charge error of ~0.1 mV a share at reltol 1e-4 on a 0.3 V start
+        # difference is ~1 % of a; starts 0.6 V apart at reltol 1e-6 resolve the pair spread.
         with ThreadPoolExecutor(PROCESSES) as pool:
-            bank_jobs = [pool.submit(runs.run, bank_deck(env, run, start), base / f"bank{run}", bank_names(run))
-                         for run, start in enumerate(BANK_STARTS)]
+            bank_jobs = [pool.submit(runs.run, bank_deck(env, run, start, 1e-6), base / f"bank{run}", bank_names(run))
+                         for run, start in enumerate(MAP_STARTS)]
             bank = {name: value for job in bank_jobs for name, value in job.result().items()}
         print_steps(integrator_steps(bank))
         return
