@@ -33,9 +33,9 @@ RELEASE = FIRST_EDGE + 7.5 * SLOT          # RST_N and MUTE released mid-slot
 SLOT0 = FIRST_EDGE + 9 * SLOT              # the preset slot runs edge to edge after release
 FADE = 3 * PERIOD            # modulation faded in from the start of slot 0
 # Demodulator 0 samples at THETA0 after the modulation's phase zero, on the 2f's zero crossings at the
-# amplifier output: (psi1 + psi3) / 4 modulo 45 deg from the typical .ac (theta0_ideal_deg = 20.38 at
-# tt, channel bench), kept at every corner.
-THETA0_DEG = 65.4
+# amplifier output: (psi1 + psi3) / 4 modulo 45 deg from the typical .ac (theta0_ideal_deg = 17.90 at
+# tt, channel bench, with the transmission-gate select and the 4 x 4 um load), kept at every corner.
+THETA0_DEG = 62.9
 
 CELLS = ("bias", "pixel", "hda", "demod", "trim_dac", "cmp_mux", "comparator", "clkbuf", "nonoverlap")
 CODE = 32                    # zero trim

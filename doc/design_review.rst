@@ -172,3 +172,109 @@ Each was checked against the design as it then stood by the shortest run that sh
      - ``logic`` bench (tests/logic/tb_cal_sequencer.sv): in load mode MUTE stays closed for N_START
        periods and done rises 4 N_START clk cycles after the preset slot ends; the previous RTL fails
        these checks (10 failures). tb_reset runs the load path with N_START = 1.
+
+Review of the first channel as built
+------------------------------------
+
+The whole channel, its benches and documents were read again once the first transistors had landed,
+with small decks at one corner where a case needed a number. Each row below names the repair and the
+bench that covers it at every corner. The project's own rows that keep a case from coming back are in
+signoff/aroquad.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - At ss_cold P1_k fell on the starved pfet edge of its delay cell (94 ns after the slot edge) while
+       P1_k+1 rose on the nfet edge (76 ns): two track switches held AOUT together for 18 ns.
+     - Non-overlap by construction (spice/nonoverlap.sp): each phase is a latch that is set only after
+       every phase sharing a node with it has been low for one starved delay cell. P1E_k waits for the
+       other three track phases (AOUT) and for P2_k (S, B, the trim latch); P2_k waits for P1_k and for
+       the previous share (VT). A NAND of the four slots sets every latch in the preset slot.
+     - ``phases`` bench, project row phase_gap (gap_ns >= 10 at every corner): the logic in
+       co-simulation drives the stage into the four demodulators and both trim DACs with 40 fF on each
+       phase line. Smallest gap 34.95 ns at tt, 65.14 ns at ss_cold, 21.33 ns at ff_hot and 19.36 ns at
+       ff, 0 C, 1.98 V (schematic); ``make crossings``.
+   * - C2
+     - high
+     - The pixel's lvt nfet select sat below threshold at ss_cold (Vgs 0.69 V against 0.82 V): ~480 kOhm
+       into 0.9 pF, so the front end's -3 dB fell to 163 to 178 kHz at 20 nA and 27 kHz at 200 nA.
+     - Transmission-gate select (lvt pfet beside the nfet, port SELB); the amplifier's load capacitor
+       goes from 9 x 9 to 4 x 4 um so that the front end meets the 400 to 600 kHz budget at 20 nA.
+     - ``frontend`` bench at 2, 20 and 200 nA, project rows frontend_bw (400 to 600 kHz at 20 nA) and
+       select_ron (<= 20 kOhm): 484, 435 and 510 kHz at 20 nA at tt, ss_cold and ff_hot; select at most
+       11.2 kOhm (ss_cold, 2 nA). The response per % stays within ~10 % from 2 to 20 nA, where the log
+       element is 120 to 230 mV below threshold, and rises 19 to 24 % more at 200 nA (35 mV below
+       threshold). At 2 nA the front end peaks by 3 to 4 dB near 230 kHz; no row holds the pixel
+       loop's margin below 20 nA.
+   * - C2b
+     - medium
+     - Each Cs kicks AOUT when it starts to track; at 163 kHz ~6 % of the kick was estimated left at the
+       sampling instant, absent from the model. VT dips at each share.
+     - The bandwidth repair of C2.
+     - ``frontend`` (project row kick_left <= 0.1 %): 0.017, 0.050 and 0.0013 % left at tt, ss_cold and
+       ff_hot. ``vt_loop``: the dip at the two largest shares (63 and 65 units) is 31.4, 24.4 and
+       38.7 mV and VT is back within 1 mV after 865, 850 and 890 ns of the 2.5 us slot.
+   * - C3
+     - high
+     - The comparator was a double tail, not the StrongARM that the specification names.
+     - COMPARATOR_FIX
+     - COMPARATOR_COVER
+   * - C4
+     - high
+     - Wire estimates only on COL and CLK: none on AOUT, the integrating nodes, inp/inn, the phase lines,
+       TX, VT, VREF; a TX load of 10 to 30 fF lowers the trim step by 5 to 15 %.
+     - spice/channel_analog.sp carries an estimate on every net longer than a cell, from a floor plan
+       stated beside them (0.2 fF per um of routed wire): AOUT 36 fF, each integrating node 24 fF, TX
+       12 fF (I pair) and 6 fF (Q pair), phase lines 4 to 16 fF, VT 30 fF, VREF 50 fF, the pixel bias
+       line 0.32 pF; the phase bus from the logic 10 fF a line (spice/channel.sp).
+     - Every channel bench; trim_reach (``make trim-reach``) TRIM_REACH_FIGURES.
+   * - C5
+     - medium
+     - The summing node's only DC path is the pseudo-resistor; with a p-well to deep n-well diode on AOUT
+       an .ac deck read a wrong gain with a KCL gap at the OTA output, and the failure note blamed the
+       diode.
+     - The cause is the kit junction models' series resistance (900e-12 Ohm over the area), which ngspice
+       can't resolve beside OUT's own conductances. The reset switch's deep n-well is tied to OUT, so
+       that junction is shorted, and its junction to the substrate is in hda.sp. The note in
+       doc/failures.rst is corrected.
+     - amp_ac, amp_loop, pixel_loop, frontend, the channel's .ac reference and noise print
+       out_imbalance_na, each held to 1 nA by a project row; 0.0001 to 0.0005 nA (amp_ac, amp_loop,
+       pixel_loop) and 0.002 nA (noise, tt).
+   * - V1
+     - high
+     - The phase row took the phase of run A's raw I and Q, with the code-32 offset in it.
+     - The phase is that of (A - B) / 2 (aroquad/measure.py phase_ab_deg, with tests): offset and 2f
+       leak cancel, the log's 1f x 2f product stays.
+     - ``channel`` bench, row phase.
+   * - V5
+     - medium
+     - The VT follower is a feedback amplifier with no stability shown.
+     - Locked row vt_pm; the follower's loop is opened at its inverting gate (bias_core VTFB).
+     - ``vt_loop`` bench: 86.9, 85.7 and 87.8 deg at tt, ss_cold and ff_hot, tracking and sharing
+       states, loaded by both trim DACs and the four demodulators. The noise bench still reads Cs and
+       Cint from spice/demod.sp; the netlist that signoff hands it is the schematic until the bank is
+       drawn.
+   * - U1
+     - medium
+     - The start-up transient stalled at ss, 0 C, 1.98 V, so the start-up row was unmeasured there.
+     - The kit's photodiode junction (series resistance 3e-12 Ohm) forward-biased to -0.29 V under 20 nA
+       of light at zero supply, which ngspice can't resolve; the startup bench raises the light with the
+       supply, as it does the bias current (doc/failures.rst).
+     - ``startup`` at every corner and crossing: 1.82, 4.34 and 0.44 us at tt, ss_cold and ff_hot,
+       2.29 us at ss, 0 C, 1.98 V.
+   * - M1
+     - medium
+     - A step mismatch within a pair turns a change of the 2f's sampled level into I and Q until the
+       integrators settle.
+     - The steps are printed so that the spread enters the rejection budget.
+     - ``steps`` bench (the bank's one-period maps at reltol 1e-6): step a = 0.02708, 0.02717 and
+       0.02699 at tt, ss_cold and ff_hot; spread within a pair at most 0.0003, 0.031 and 0.0071 %
+       without mismatch. With mismatch it is not run yet.
