@@ -1,7 +1,7 @@
 # ================================================================================================
 # frontend.py -- front-end bandwidth over light, select resistance, kick recovery
 # ================================================================================================
-"""Command bench of pixel and amplifier with the bank's four demodulators on AOUT.
+"""Command bench of the channel's analog part: pixel and amplifier with the bank on AOUT.
 
 Run 1, .ac at 2, 20 and 200 nA (demodulator 0 tracking, the others holding): the upper -3 dB
 frequency of V(AOUT)/Iph, the 1f response per % of modulation, the select's on-resistance and the
@@ -21,6 +21,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import channel  # noqa: E402
 from aroquad import frontend, measure, runs  # noqa: E402
 
 FMOD = 100e3                                 # 1f
@@ -34,45 +37,20 @@ RELTOL = 1e-5                                # the residual is ~0.1 % of ~30 mV
 
 
 def circuit(env, iph, phases, nets=("p1_0", "p1e_0", "p2_0")):
-    """Bias, pixel at iph, column, amplifier and the four demodulators; phases holds the lines
-    that drive demodulator 0's P1, P1E and P2 nets."""
-    return f""".include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
+    """The channel's analog part (spice/channel_analog.sp, its wire loads included) at iph, code 32,
+    MUTE open; phases holds the lines that drive demodulator 0's P1, P1E and P2, the others hold."""
+    code = "hi lo lo lo lo lo"
+    return f"""{channel.common(env)}
+{runs.channel_analog_include()}
 
-* supply and bias current (a source with a parallel resistance, into the pin)
-VDD   vdd   0     {{vdd}}
-IB    vdd   ibias 1u
-RB    vdd   ibias 100meg
-XBIAS ibias vbn   vbp   vref  vt    vdd   0     bias
-
-* static controls through kit cells: enable and select high; MUTE, the select's complement low
-RHI   vdd   hi_in 1k
-XHI   hi_in 0     0     vdd   vdd   hi    sky130_fd_sc_hd__buf_2
-VLO   lo_src 0    0
-RLO   lo_src lo_in 1k
-XLO   lo_in 0     0     vdd   vdd   lo    sky130_fd_sc_hd__buf_2
-
-* photodiode: kit n-well diode with a parallel resistance; AC 1 A on the photocurrent. 100 GOhm
-* takes 4 pA at PD, 0.2 % of the dimmest light (1 GOhm would take 20 % of 2 nA)
-XPD   0     pd    sky130_fd_pr__model__parasitic__diode_pd2nw area=343 perim=74
+* photocurrent, AC 1 A. 100 GOhm takes 4 pA at PD, 0.2 % of the dimmest light.
 IPH   pd    0     dc {iph} ac 1
 RPH   pd    0     100g
-XPIX  pd    col   hi    hi    lo    vbp   vdd   0     pixel
 
-* column wire estimate: 64 rows
-CCOL  col   0     0.4p
-XAMP  col   aout  vref  lo    vbn   vdd   0     hda
-
-* bank: demodulator 0 as given, the others holding; trim array on each coupling node (estimate)
 {phases}
-XD0   aout  v0    {nets[0]:5} {nets[1]:5} {nets[2]:5} tx0   0     demod
-XD1   aout  v90   lo    lo    lo    tx1   0     demod
-XD2   aout  v180  lo    lo    lo    tx2   0     demod
-XD3   aout  v270  lo    lo    lo    tx3   0     demod
-CTX0  tx0   0     175f
-CTX1  tx1   0     175f
-CTX2  tx2   0     175f
-CTX3  tx3   0     175f
+Xana  pd ibias lo lo lo lo lo {code} {code}
++     {nets[0]} lo lo lo {nets[1]} lo lo lo {nets[2]} lo lo lo cmpout vdd 0 channel_analog
+Ccmp  cmpout 0 5f
 
 .options reltol={RELTOL}
 """
@@ -85,20 +63,20 @@ def ac_deck(env):
         lines += [
             f"alter IPH dc = {iph}",
             "op",
-            f"let gdsn_{name} = @m.xpix.x1.xq5.msky130_fd_pr__nfet_01v8_lvt[gds]",
-            f"let gdsp_{name} = @m.xpix.x1.xq6.msky130_fd_pr__pfet_01v8_lvt[gds]",
-            f"let q1ov_{name} = (@m.xpix.x1.xq1.msky130_fd_pr__nfet_01v8_lvt[vgs]"
-            f" - @m.xpix.x1.xq1.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3",
-            f"let i8_{name} = @m.xamp.x1.x2.xm8.msky130_fd_pr__pfet_01v8[id]",
-            f"let i9_{name} = @m.xamp.x1.x2.xm9.msky130_fd_pr__nfet_01v8[id]",
-            f"let ipr_{name} = @m.xamp.x1.xpr2.msky130_fd_pr__pfet_01v8[id]",
-            f"let irs_{name} = @m.xamp.x1.xrs.msky130_fd_pr__nfet_01v8[id]",
-            f"let idn_{name} = @d.xamp.x1.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]",
-            f"let vref_{name} = v(vref)",
+            f"let gdsn_{name} = @m.xana.xpixel.x1.xq5.msky130_fd_pr__nfet_01v8_lvt[gds]",
+            f"let gdsp_{name} = @m.xana.xpixel.x1.xq6.msky130_fd_pr__pfet_01v8_lvt[gds]",
+            f"let q1ov_{name} = (@m.xana.xpixel.x1.xq1.msky130_fd_pr__nfet_01v8_lvt[vgs]"
+            f" - @m.xana.xpixel.x1.xq1.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3",
+            f"let i8_{name} = @m.xana.xhda.x1.x2.xm8.msky130_fd_pr__pfet_01v8[id]",
+            f"let i9_{name} = @m.xana.xhda.x1.x2.xm9.msky130_fd_pr__nfet_01v8[id]",
+            f"let ipr_{name} = @m.xana.xhda.x1.xpr2.msky130_fd_pr__pfet_01v8[id]",
+            f"let irs_{name} = @m.xana.xhda.x1.xrs.msky130_fd_pr__nfet_01v8[id]",
+            f"let idn_{name} = @d.xana.xhda.x1.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]",
+            f"let vref_{name} = v(xana.vref)",
             f"print gdsn_{name} gdsp_{name} q1ov_{name} i8_{name} i9_{name} ipr_{name} irs_{name} idn_{name} vref_{name}",
             "ac dec 40 1k 10meg",
-            "let g = mag(v(aout))",
-            "let ph = 180 / pi * cph(v(aout))",
+            "let g = mag(v(xana.aout))",
+            "let ph = 180 / pi * cph(v(xana.aout))",
             f"wrdata ac_{name}.csv g ph",
         ]
     lines += [".endc", ".end", ""]
@@ -122,17 +100,17 @@ def kick_deck(env, vref):
     half = float(env["SIGNOFF_VDD"]) / 2
     return f"""aroquad front end kick recovery
 {circuit(env, LIGHTS[1][1], phases)}
-.ic v(v0) = {vref + KICK_START:.6f}
+.ic v(xana.v0) = {vref + KICK_START:.6f}
 
 .control
 set num_threads=1
-save aout p1e_0 v0
+save xana.aout p1e_0 xana.v0
 tran 2n {STOP:.6g} 0 2n
 meas tran t_start1  when v(p1e_0) = {half} rise = 1
 meas tran t_sample1 when v(p1e_0) = {half} fall = 1
 meas tran t_start2  when v(p1e_0) = {half} rise = 2
 meas tran t_sample2 when v(p1e_0) = {half} fall = 2
-wrdata kick.csv v(aout)
+wrdata kick.csv v(xana.aout)
 .endc
 .end
 """

@@ -235,7 +235,9 @@ signoff/aroquad.toml.
        stated beside them (0.2 fF per um of routed wire): AOUT 36 fF, each integrating node 24 fF, TX
        12 fF (I pair) and 6 fF (Q pair), phase lines 4 to 16 fF, VT 30 fF, VREF 50 fF, the pixel bias
        line 0.32 pF; the phase bus from the logic 10 fF a line (spice/channel.sp).
-     - Every channel bench; trim_reach (``make trim-reach``) TRIM_REACH_FIGURES.
+     - Every channel bench; trim_reach (``make trim-reach``, outside CI): trim step 1.173, 1.200 and
+       1.117 mV and span 35.2, 36.3 and 33.1 mV at tt, ss_cold and ff_hot (1.215, 1.223, 1.168 mV and
+       37.6, 37.0, 36.0 mV without the loads), within the 1.3 mV and 30 mV of review R9.
    * - C5
      - medium
      - The summing node's only DC path is the pseudo-resistor; with a p-well to deep n-well diode on AOUT

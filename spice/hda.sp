@@ -55,8 +55,9 @@ XRS  SUMN  MUTE  OUT  OUT  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122  
 * conductances vanish beside it, the operating point keeps a KCL gap of 0.3 uA at the OTA output
 * and the gain reads 5.6 dB low. Deep n-well to substrate, its series resistance on VSS:
 XDNW VSS   OUT   sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
-* load capacitor: sets the closed-loop bandwidth, 430 to 510 kHz at 20 nA with the pixel
-XCL     OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Load capacitor: with the bank, the deep n-well and AOUT's wire (~150 fF in all) it sets the
+* closed-loop bandwidth, 426 to 486 kHz at 20 nA with the channel's loads (frontend bench)
+XCL     OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 X2 SUMN VREF DRIVE VBN VDD VSS hda_ota
 .ends hda_core
 
