@@ -67,15 +67,16 @@ Blocks, one file each in spice/, and the logic in rtl/, are given in the followi
 
 | block | file | what it is |
 |---|---|---|
-| pixel | spice/pixel.sp | feedback-buffered logarithmic pixel: weak-inversion load, common-source gain pair on its gate, enable and select switches |
+| pixel | spice/pixel.sp | feedback-buffered logarithmic pixel: weak-inversion load, common-source gain pair on its gate, enable switch, transmission-gate select (SEL, SELB) |
 | hda | spice/hda.sp | hysteretic differentiating amplifier: symmetrical OTA, Cin/Cf = 32, pseudo-resistor across Cf, MUTE reset switch |
 | bias | spice/bias.sp | bias mirrors from IBIAS, VREF, and the trim swing VT = VDD / 2 (divider of two pfet diodes and a follower) |
 | clkbuf | spice/clkbuf.sp | clock input buffer |
-| nonoverlap | spice/nonoverlap.sp | transistor non-overlap stage: track (P1), early bottom-plate (P1E) and share (P2) phases |
+| nonoverlap | spice/nonoverlap.sp | interlocked non-overlap stage: track (P1), early bottom-plate (P1E) and share (P2) phases, each a latch set only after every phase that shares a node with it has been low for one delay cell |
 | demod | spice/demod.sp | bottom-plate sampler (Cs, 53 fF) and passive integrator (Cint = 40 Cs) |
 | trim_dac | spice/trim_dac.sp | balanced 6-bit capacitive trim of one demodulator pair, code 32 is zero |
 | cmp_mux | spice/cmp_mux.sp | comparator input mux, open unless CMPEN, inputs precharged to VREF |
-| comparator | spice/comparator.sp | StrongARM comparator, pfet input pair sized for offset |
+| comparator | spice/comparator.sp | pfet-input StrongARM comparator (clocked tail, input pair under the cross-coupled pair, resets on all four nodes) and SR latch |
+| channel_analog | spice/channel_analog.sp | the channel without its clock path: every block above and the estimated wire load of every net longer than a cell |
 | channel | spice/channel.sp | channel top: channel_analog and the clock path with the logic in co-simulation |
 | phase counter | rtl/phase_counter.sv | divide-by-four phase counter with its preset slot after reset |
 | calibration sequencer | rtl/cal_sequencer.sv | power-up trim search (1 ms wait, HALF, 6-bit search of I then Q with 256 periods of settling and a majority of three strobes, 31.94 ms), or given codes with load high after the same 1 ms wait |
