@@ -4,14 +4,16 @@
 """Command bench of the calibration row at the corner that signoff hands it.
 
 Block simulations at the corner give the model's parameters:
-  - comparator, on 2.1 pF integrators as in benches/comparator.sp: trip points on a rising and a
-    falling ramp (offset, hysteresis), and the integration window of one decision, from the drain
-    reset's release until the first latch output has fallen by 10 % of VDD;
+  - comparator, through cmp_mux on 2.1 pF integrators, the circuit of benches/comparator.sp
+    (benches/comparator_ramp.sp): trip points on a rising and a falling ramp (offset, hysteresis),
+    and the integration window of one decision, from the reset's release until the first latch
+    output has risen to 10 % of VDD;
   - comparator noise, an estimate: ngspice devices are silent in transient, so the input stage is
-    taken from a .noise of the comparator with CLK high and both preamp drains held at 0.25 V (a
-    point of their rise from ground before the latch acts) through sensing sources. The
-    input-referred noise is integrated from 1 / (calibration length) to 1 / (2 window), the noise
-    bandwidth of an integration over the window. The latch's own noise, divided by the preamp's gain, is left out;
+    taken from a .noise of the StrongARM with CLK high and both input-pair drains held at 0.25 V
+    (a point of their rise from ground before the cross-coupled pfets conduct) through sensing
+    sources, at the input common mode of the window's start. The input-referred noise is
+    integrated from 1 / (calibration length) to 1 / (2 window), the noise bandwidth of an
+    integration over the window. The latch's own noise, divided by the pair's gain, is left out;
   - bank, as in benches/bank.sp but with VT from the bias block: one-period maps of all four
     integrators at codes 0, 32 and 63 and at 32 with HALF. Codes 0 and 63 give the mean trim step;
     the trim is then taken as drawn (aroquad/calib.py, Trim.linear): its units are equal copies, so
@@ -52,37 +54,33 @@ CALIBRATION = 32e-3          # the sequencer's whole calibration: the lower end 
 # Comparator
 # ------------------------------------------------------------------------------------------------
 RAMP_STEP = 6e-3 / 200       # the comparator bench's ramp, V a strobe
-DRAIN = 0.25                 # preamp drains in the .noise
+DRAIN = 0.25                 # input pair's drains in the .noise
+CIRCUIT = ROOT / "benches/comparator_ramp.sp"   # shared with benches/comparator.sp
 
 
 def comparator_deck(env):
     """The comparator bench's circuit: one strobe for the window, then its ramp at 0.25 ns."""
-    text = (ROOT / "benches/comparator.sp").read_text()
-    if text.count("\n.control") != 1:
-        raise runs.RunError("benches/comparator.sp has no single .control block")
-    lines = text.split("\n.control")[0].splitlines()
-    kept = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    if len(lines) - 1 - len(kept) != 1:
-        raise runs.RunError("benches/comparator.sp no longer has its one block include")
-    body = "\n".join(kept)
     return f"""aroquad calibration: comparator trip points and integration window
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
-{body}
+.include "{CIRCUIT}"
 
 .control
 set num_threads=1
-save inp inn clk out sp_src sn_src vdd v(xcmp.rst) v(xcmp.lp) v(xcmp.ln)
+save v0 v180 clk out sp_src sn_src vdd v(xcmp.rst) v(xcmp.lp) v(xcmp.ln)
 
 * window: +1 mV on floating integrators, the second strobe (CLK rises at 1.4 us)
 tran 0.1n 1.8u 0 0.25n
 let half  = v(vdd)[0] / 2
-let fell  = 0.9 * v(vdd)[0]
-let lower = (v(xcmp.lp) + v(xcmp.ln)) / 2 - abs(v(xcmp.lp) - v(xcmp.ln)) / 2
+let risen = 0.1 * v(vdd)[0]
+let upper = (v(xcmp.lp) + v(xcmp.ln)) / 2 + abs(v(xcmp.lp) - v(xcmp.ln)) / 2
+let vcm   = (v(v0) + v(v180)) / 2
 meas tran t_release when v(xcmp.rst)=$&half fall=1 td=1.35u
-meas tran t_latch when lower=$&fell fall=1 td=1.35u
+meas tran t_latch when upper=$&risen rise=1 td=1.35u
+meas tran cm_window find vcm at=$&t_release
 let window_ns = (t_latch - t_release) * 1e9
 set window = $&window_ns
+set cmw = $&cm_window
 
 * ramp through 1 kOhm, -3 .. +3 .. -3 mV over 400 strobes, maximum step 0.25 ns
 alterparam d0=-3m
@@ -105,14 +103,21 @@ let rstep     = {RAMP_STEP}
 let trip_up   = vd_up - rstep / 2
 let trip_down = vd_down + rstep / 2
 let window_ns = $window
-print trip_up trip_down window_ns
+let cm_window = $cmw
+print trip_up trip_down window_ns cm_window
 .endc
 .end
 """
 
 
-def noise_deck(env, band):
-    """The comparator with CLK high and its preamp drains held; .noise of their difference."""
+def noise_deck(env, band, common):
+    """The StrongARM's input stage at the start of its integration, .noise of its drain currents.
+
+    CLK is held high, so the tail is closed and the resets are open. Both pair drains are held at
+    0.25 V through sensing sources: a point of their rise from ground after the reset's release,
+    before the cross-coupled pfets conduct, so the pair alone sets the integrated currents. The
+    inputs sit at the common mode that the integrators carry at the release (the tail's kick
+    raises it), and the H sources turn the drain currents into volts."""
     low, high = band
     return f"""aroquad calibration: comparator input-stage noise
 .include "{env['SIGNOFF_HEADER']}"
@@ -120,13 +125,13 @@ def noise_deck(env, band):
 
 VDD     vdd 0 {{vdd}}
 VCLK    clk 0 {{vdd}}
-VCM     cm 0 0.5
+VCM     cm 0 {common:.6g}
 VINP    inp cm DC 0 AC 1
 VINN    inn cm DC 0
 Xcmp    inp inn clk out vdd 0 comparator
 Cout    out 0 20f
 
-* Drains held through sensing sources; the H sources turn the pair's drain currents into volts.
+* drains held through sensing sources
 VSP     xcmp.dp dfix 0
 VSN     xcmp.dn dfix 0
 VDRAIN  dfix 0 {DRAIN}
@@ -249,12 +254,14 @@ def main():
 
     # two ngspice processes at a time: the comparator then its noise, beside the bank
     with ThreadPoolExecutor(2) as pool:
-        comparator_job = pool.submit(runs.run, comparator_deck(env), base / "comparator", ["trip_up", "trip_down", "window_ns"])
+        comparator_job = pool.submit(runs.run, comparator_deck(env), base / "comparator",
+                                     ["trip_up", "trip_down", "window_ns", "cm_window"])
         bank_job = pool.submit(runs.run, bank_deck(env, SETTINGS), base / "bank", bank_names(SETTINGS))
         trips = comparator_job.result()
         window = trips["window_ns"] * 1e-9
         band = calib.noise_band(window, CALIBRATION)
-        noise = pool.submit(runs.run, noise_deck(env, band), base / "noise", ["noise_uv", "drain_ua"]).result()
+        noise = pool.submit(runs.run, noise_deck(env, band, trips["cm_window"]), base / "noise",
+                            ["noise_uv", "drain_ua"]).result()
         values = bank_job.result()
 
     comparator = calib.Comparator(trips["trip_up"], trips["trip_down"], noise["noise_uv"] * 1e-6)
@@ -285,6 +292,7 @@ def main():
     print(f"cmp_noise_uv = {1e6 * comparator.noise:.2f}")
     print(f"cmp_window_ns = {1e9 * window:.3f}")
     print(f"cmp_drain_ua = {abs(noise['drain_ua']):.3f}")
+    print(f"cmp_cm_window_v = {trips['cm_window']:.4f}")
     print(f"noise_band_low_hz = {band[0]:.2f}")
     print(f"noise_band_high_mhz = {1e-6 * band[1]:.3f}")
     print(f"trim_step_mv = {1e3 * step:.4f}")
