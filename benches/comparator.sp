@@ -4,7 +4,7 @@ aroquad comparator: offset, hysteresis, step independence, decision time, kickba
 * ------------------------------------------------------------------------------------------------
 * Circuit in comparator_ramp.sp: integrators at 0.5 V, CMPEN high from 0.6 us, a strobe every
 * 400 ns from 1 us. Four transients of one sample:
-*   1, 2  integrators floating at +1 mV, then -1 mV, OUT held opposite: decision time (CLK to OUT
+*   1, 2  integrators floating at +5 mV, then -5 mV (beyond any sample's offset), OUT held opposite: decision time (CLK to OUT
 *         settled), the differential share at connection and the charge kicked by one strobe;
 *         supply current with CLK low.
 *   3, 4  integrators driven through 1 kOhm by a differential ramp, -3 .. +3 .. -3 mV over 400
@@ -19,7 +19,10 @@ aroquad comparator: offset, hysteresis, step independence, decision time, kickba
 set num_threads=1
 save v0 v180 clk out sp_src sn_src i(vddc) vdd
 
-* run 1: +1 mV, OUT from low
+* run 1: +5 mV, OUT from low
+alterparam d0=5m
+alterparam d1=5m
+reset
 tran 1n 8u
 let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
@@ -46,9 +49,9 @@ set cmk_a   = $&cmk
 set td_a    = $&td_rise
 set idle_a  = $&idle_a
 
-* run 2: -1 mV, OUT from high
-alterparam d0=-1m
-alterparam d1=-1m
+* run 2: -5 mV, OUT from high
+alterparam d0=-5m
+alterparam d1=-5m
 alterparam ic_q=1
 reset
 tran 1n 8u
@@ -129,11 +132,12 @@ let step_shift_mv       = shift_up gt shift_down ? shift_up : shift_down
 let offset_mv           = (trip_up_mv + trip_down_mv) / 2
 let offset_abs_mv       = abs(offset_mv)
 let hysteresis_mv       = abs(trip_up_mv - trip_down_mv)
-* decision time: CLK to OUT within 10 % of its end, at 1 mV and at the trip strobes
+* decision time: CLK to OUT within 10 % of its end, at 5 mV (delay_1mv_ns, the name kept) and at
+* the trip strobes
 let delay_1mv_ns        = ($td_a gt $td_b ? $td_a : $td_b) * 1e9
 let delay_trip_ns       = ($tdt_up gt $tdt_down ? $tdt_up : $tdt_down) * 1e9
 let delay_ns            = delay_1mv_ns gt delay_trip_ns ? delay_1mv_ns : delay_trip_ns
-* kickback at +-1 mV: largest differential step of the integrators after a strobe's CLK high or
+* kickback at +-5 mV: largest differential step of the integrators after a strobe's CLK high or
 * after its reset; the step left after the reset alone; the share at connection; the common mode
 let kickback_mv         = ($kick_a gt $kick_b ? $kick_a : $kick_b) * 1e3
 let kick_reset_mv       = ($kr_a gt $kr_b ? $kr_a : $kr_b) * 1e3
