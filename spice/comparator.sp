@@ -25,15 +25,16 @@ XMT   tail clkb VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 * Tail reset while CLK is low: a floating tail decayed over microseconds, so each strobe
 * started from another channel charge and left ~15 % of the input as a step after its reset.
 XMT2  tail clkb VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Input pair: pfet for the 0.5 V common mode; W L = 150 um2 each, offset sigma ~0.6 mV at the
-* kit's pfet mismatch (~5.5 mV um a device); W/L = 67 for current at ss_cold, where Vsg ~ |Vt|.
-XMP1  dp   INP  tail VDD sky130_fd_pr__pfet_01v8 W=100 L=1.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMP2  dn   INN  tail VDD sky130_fd_pr__pfet_01v8 W=100 L=1.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* Input pair: pfet for the 0.5 V common mode; W L = 270 um2 each, offset sigma ~0.47 mV at the
+* kit's pfet mismatch (~5.5 mV um a device); W/L = 120 for current at ss_cold, where Vsg ~ |Vt|.
+XMP1  dp   INP  tail VDD sky130_fd_pr__pfet_01v8 W=180 L=1.5 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
+XMP2  dn   INN  tail VDD sky130_fd_pr__pfet_01v8 W=180 L=1.5 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
 * Cross-coupled pfets on the pair's drains: standard Vt, so the drains integrate ~0.9 V (lvt: 0.45 V)
 * before the latch conducts, twice the pair's gain over the latch; still below the pair's
-* saturation edge (Vg + |Vt| ~1.5 V). W/L 16 for regeneration at ss_cold.
-XMP3  lp   ln   dp   VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP4  ln   lp   dn   VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* saturation edge (Vg + |Vt| ~1.5 V). W/L 32 for regeneration at ss_cold; 8 um2, as its offset
+* reaches the input divided by ~15 (the nfets' by over 200).
+XMP3  lp   ln   dp   VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP4  ln   lp   dn   VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Cross-coupled nfets: W/L 8 holds the outputs' common level during regeneration at ~0.6 V, far
 * below the first inverters' threshold (W=2 L=2 let both outputs sit at 1.1 V and set both).
 XMN3  lp   ln   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
