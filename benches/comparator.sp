@@ -4,9 +4,9 @@ aroquad comparator: offset, hysteresis, step independence, decision time, kickba
 * ------------------------------------------------------------------------------------------------
 * Circuit in comparator_ramp.sp: integrators at 0.5 V, CMPEN high from 0.6 us, a strobe every
 * 400 ns from 1 us. Four transients of one sample:
-*   1, 2  integrators floating at +5 mV, then -5 mV (beyond any sample's offset), OUT held opposite: decision time (CLK to OUT
-*         settled), the differential share at connection and the charge kicked by one strobe;
-*         supply current with CLK low.
+*   1, 2  integrators floating at +5 mV, then -5 mV (beyond any sample's offset), OUT held
+*         opposite: decision time (CLK to OUT settled), the differential share at connection and
+*         the step that one strobe leaves on the integrators; supply current with CLK low.
 *   3, 4  integrators driven through 1 kOhm by a differential ramp, -3 .. +3 .. -3 mV over 400
 *         strobes (0.03 mV a strobe), at a maximum time step of 1 ns and then 0.25 ns: the trip
 *         points up and down give the offset and the hysteresis, and the two runs must agree. The
@@ -137,16 +137,19 @@ let hysteresis_mv       = abs(trip_up_mv - trip_down_mv)
 let delay_1mv_ns        = ($td_a gt $td_b ? $td_a : $td_b) * 1e9
 let delay_trip_ns       = ($tdt_up gt $tdt_down ? $tdt_up : $tdt_down) * 1e9
 let delay_ns            = delay_1mv_ns gt delay_trip_ns ? delay_1mv_ns : delay_trip_ns
-* kickback at +-5 mV: largest differential step of the integrators after a strobe's CLK high or
-* after its reset; the step left after the reset alone; the share at connection; the common mode
-let kickback_mv         = ($kick_a gt $kick_b ? $kick_a : $kick_b) * 1e3
-let kick_reset_mv       = ($kr_a gt $kr_b ? $kr_a : $kr_b) * 1e3
+* kickback at +-5 mV on the floating integrators: kickback_mv is the differential step that one
+* strobe leaves on them after its reset (what the next strobe and the next share see);
+* kick_strobe_mv the largest step while CLK is high, which the reset takes back (the pair's gate
+* charge with its channel on, ~30 % of the input, so a loss of gain seen by the decision itself,
+* not an offset); the share at connection; the common mode while CLK is high
+let kick_strobe_mv      = ($kick_a gt $kick_b ? $kick_a : $kick_b) * 1e3
+let kickback_mv         = ($kr_a gt $kr_b ? $kr_a : $kr_b) * 1e3
 let connect_share_mv    = ($share_a gt $share_b ? $share_a : $share_b) * 1e3
 let cm_kick_mv          = abs($cmk_a) * 1e3
 let idle_na             = (abs($idle_a) gt abs($idle_b) ? abs($idle_a) : abs($idle_b)) * 1e9
 print trip_up_mv trip_down_mv trip_up_coarse_mv trip_down_coarse_mv ramp_step_mv
 print offset_mv offset_abs_mv hysteresis_mv step_shift_mv
 print delay_ns delay_1mv_ns delay_trip_ns
-print kickback_mv kick_reset_mv connect_share_mv cm_kick_mv idle_na
+print kickback_mv kick_strobe_mv connect_share_mv cm_kick_mv idle_na
 .endc
 .end

@@ -9,7 +9,7 @@ XMP0  clkb CLK  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.487
 
 * Resets release ~30 ns after CLK rises (25 ns at ff_hot, 45 ns at ss_cold) and close ~5 ns after
 * it falls. The tail closes first, so the reset devices, not the drains, supply the channel charge
-* of the 150 um2 pair, which would pull the drains far below ground and start with the wrong sign.
+* of the 270 um2 pair, which would pull the drains far below ground and start with the wrong sign.
 * DLY: CLK delayed, rising late (long nfet into 0.2 pF) and falling ~5 ns late (weak pfet).
 XMD1  dly1 CLK  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD2  dly1 CLK  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
