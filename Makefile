@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/phase_counter.sv
 COSIM   := rtl/aroquad_cosim.sv
 
-.PHONY: all venv rtl logic flow layout channel trim trim-reach curves crossings pytest signoff test clean
+.PHONY: all venv rtl logic flow layout channel trim trim-reach cmp-offset curves crossings pytest signoff test clean
 
 all: rtl
 
@@ -74,6 +74,10 @@ trim: venv rtl
 # The trim's step and span alone (maps at codes 32, 0 and 63, no search); a few CPU-min
 trim-reach: venv rtl
 	signoff sim signoff/slow/trim.toml trim_reach --corner $(CORNER) --samples 0
+
+# The comparator's offset over ten mismatch samples at tt (row cmp_offset); ~100 CPU-min
+cmp-offset: venv
+	signoff sim signoff/slow/trim.toml comparator --corner tt --samples 10
 
 # Datasheet curves: the front end's .ac at the three corners, drawn into doc/img
 curves: venv

@@ -51,6 +51,7 @@ XTXR  TX    HI    0     0     sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 .options reltol=1e-5
 
 .control
+set num_threads=1
 save DRIVE AOUT vx#branch
 * output branch balance at the operating point: the OTA's output pfet and cascode nfet less what
 * the pseudo-resistor, the reset switch and the deep n-well junction take from OUT

@@ -126,6 +126,7 @@ RH3      h3     out3   {rhold}
 .options gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
 save v(vdd) v(aout) v(p1_0) v(p1e_0) v(p2_0) v(out0) v(xd0.s) i(vh0) v(p1_1) v(p1e_1) v(p2_1) v(out1) v(xd1.s) i(vh1) v(p1_2) v(p1e_2) v(p2_2) v(out2) v(xd2.s) i(vh2) v(p1_3) v(p1e_3) v(p2_3) v(out3) v(xd3.s) i(vh3)
 setplot new

@@ -104,6 +104,7 @@ def ac_deck(env):
     return f"""aroquad channel .ac reference
 {ac_circuit(env)}
 .control
+set num_threads=1
 {balance_control()}
 ac lin 3 {FMOD} {3 * FMOD}
 let phase = 180 / pi * cph(v(xana.aout))
@@ -156,6 +157,7 @@ Ccmp    cmpout 0 5f
 .options reltol={RELTOL} klu
 
 .control
+set num_threads=1
 save {probes} {edges}
 tran {STEP} {stop}
 meas tran v0   find v(xch.xana.v0)   at={read_at}
@@ -195,6 +197,7 @@ Xmux    lo lo out out out out vref inp inn vdd 0 cmp_mux
 .options gmin=1e-15 abstol=1e-16
 
 .control
+set num_threads=1
 save {TRACK} vout#branch
 dc vin {low} {high} 0.02
 let ron = 1 / {TRACK}

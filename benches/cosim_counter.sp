@@ -53,6 +53,7 @@ Cw3     ph3 0 20f
 Bhigh   high 0 V = (v(ph0) > {vdd/2}) + (v(ph1) > {vdd/2}) + (v(ph2) > {vdd/2}) + (v(ph3) > {vdd/2})
 
 .control
+set num_threads=1
 save vdd clk ph0 ph1 high
 tran 2n 53u
 let half = v(vdd)[0] / 2

@@ -22,6 +22,7 @@ def ac_sweep_deck(env):
     return f"""aroquad front-end response
 {channel.ac_circuit(env)}
 .control
+set num_threads=1
 ac dec 20 1k 10meg
 let gain = mag(v(xana.aout))
 let phase = 180 / pi * cph(v(xana.aout))

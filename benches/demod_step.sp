@@ -55,6 +55,7 @@ SSTART   vstart out    hold   0      start_hold
 .options gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
 save v(vdd) v(aout) v(p1) v(p1e) v(p2) v(out) v(xd.s) i(vh)
 setplot new

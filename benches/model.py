@@ -56,6 +56,7 @@ def ac_deck(env):
     return f"""aroquad model: front end at 1f to {harmonics}f
 {channel.ac_circuit(env)}
 .control
+set num_threads=1
 ac lin {harmonics} {channel.FMOD} {harmonics * channel.FMOD}
 let hre = real(v(xana.aout))
 let him = imag(v(xana.aout))
@@ -104,6 +105,7 @@ def bank_deck(env, run, start, reltol=None):
 {tolerance}
 
 .control
+set num_threads=1
 save v(out0) v(out1) v(out2) v(out3)
 tran 1n {BANK_RUN}
 {reads}

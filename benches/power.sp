@@ -42,6 +42,7 @@ Xch     pd clk_in rst_n ibias mute lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo 
 Ccmp    cmpout 0 5f
 
 .control
+set num_threads=1
 save i(VDD) vdd
 tran 20n 81u
 * Two whole modulation periods, well after release.

@@ -42,6 +42,7 @@ XCT   SAMP  TX    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XTXR  TX    HI    0     0     sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .control
+set num_threads=1
 save VDD COL PD VBN VBP VREF VT AOUT xamp.x1.sumn
 tran 0.1u 2m 0 1u uic
 * last time each node is more than 1 % of the supply from its final value

@@ -39,19 +39,32 @@ config_of() {
   esac
 }
 
-status=0
-names=()
-for line in "${crossings[@]}"; do
-  read -r name corner temp vdd <<< "$line"
-  names+=("$name")
+# One crossing a process, all seven side by side (-j 1 each: seven ngspice runs at once, within
+# the eight cores); the benches of one crossing run one after another.
+run_crossing() {
+  local name=$1 corner=$2 temp=$3 vdd=$4 part config benches log command
   for part in aroquad demod; do
     config=$(config_of "$part" "$corner")
     benches=$channel_benches
     [ "$part" = demod ] && benches=$demod_benches
     log=$work/logs/$name.$part.log
-    command="signoff sim $config $benches --corner $corner --at temp=$temp --at vdd=$vdd -j 2 --out $work/$name/$part"
-    echo "\$ $command"
+    command="signoff sim $config $benches --corner $corner --at temp=$temp --at vdd=$vdd -j 1 --out $work/$name/$part"
     { echo "\$ $command"; $command; echo "exit $?"; } > "$log" 2>&1
+  done
+}
+
+status=0
+names=()
+for line in "${crossings[@]}"; do
+  read -r name corner temp vdd <<< "$line"
+  names+=("$name")
+  run_crossing "$name" "$corner" "$temp" "$vdd" &
+done
+wait
+for name in "${names[@]}"; do
+  for part in aroquad demod; do
+    log=$work/logs/$name.$part.log
+    head -n 1 "$log"
     grep -E '^(row |exit )' "$log"
     tail -n 1 "$log" | grep -qx 'exit 0' || status=1
   done

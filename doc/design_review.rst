@@ -207,10 +207,11 @@ signoff/aroquad.toml.
      - The pixel's lvt nfet select sat below threshold at ss_cold (Vgs 0.69 V against 0.82 V): ~480 kOhm
        into 0.9 pF, so the front end's -3 dB fell to 163 to 178 kHz at 20 nA and 27 kHz at 200 nA.
      - Transmission-gate select (lvt pfet beside the nfet, port SELB); the amplifier's load capacitor
-       goes from 9 x 9 to 4 x 4 um so that the front end meets the 400 to 600 kHz budget at 20 nA.
+       goes from 9 x 9 to 2 x 2 um so that the front end meets the 400 to 600 kHz budget at 20 nA with
+       the estimated wire loads of C4 (AOUT 36 fF, the column 0.4 pF).
      - ``frontend`` bench at 2, 20 and 200 nA, project rows frontend_bw (400 to 600 kHz at 20 nA) and
-       select_ron (<= 20 kOhm): 484, 435 and 510 kHz at 20 nA at tt, ss_cold and ff_hot; select at most
-       11.2 kOhm (ss_cold, 2 nA). The response per % stays within ~10 % from 2 to 20 nA, where the log
+       select_ron (<= 20 kOhm), on spice/channel_analog.sp with its wire loads: 467, 426 and 486 kHz at
+       20 nA at tt, ss_cold and ff_hot; select at most 2.71, 11.17 and 1.02 kOhm (the worst light). The response per % stays within ~10 % from 2 to 20 nA, where the log
        element is 120 to 230 mV below threshold, and rises 19 to 24 % more at 200 nA (35 mV below
        threshold). At 2 nA the front end peaks by 3 to 4 dB near 230 kHz; no row holds the pixel
        loop's margin below 20 nA.
@@ -219,14 +220,23 @@ signoff/aroquad.toml.
      - Each Cs kicks AOUT when it starts to track; at 163 kHz ~6 % of the kick was estimated left at the
        sampling instant, absent from the model. VT dips at each share.
      - The bandwidth repair of C2.
-     - ``frontend`` (project row kick_left <= 0.1 %): 0.017, 0.050 and 0.0013 % left at tt, ss_cold and
-       ff_hot. ``vt_loop``: the dip at the two largest shares (63 and 65 units) is 31.4, 24.4 and
+     - ``frontend`` (project row kick_left <= 0.1 %): 0.025, 0.057 and 0.0064 % left at tt, ss_cold and
+       ff_hot (schematic with the wire loads). ``vt_loop``: the dip at the two largest shares (63 and 65 units) is 31.4, 24.4 and
        38.7 mV and VT is back within 1 mV after 865, 850 and 890 ns of the 2.5 us slot.
    * - C3
      - high
      - The comparator was a double tail, not the StrongARM that the specification names.
-     - COMPARATOR_FIX
-     - COMPARATOR_COVER
+     - spice/comparator.sp: pfet input pair (W L = 270 um2 each) under standard-Vt cross-coupled
+       pfets and cross nfets, clocked tail with its own reset, delayed resets on both drains and both
+       outputs, two inverters a side into a NOR SR latch; hvt logic pfets, so that CLK low draws
+       leakage only. benches/comparator_ramp.sp is the circuit that the comparator and calib
+       benches include (through cmp_mux on 2.1 pF integrators).
+     - ``comparator`` bench, project rows cmp_delay (<= 200 ns), cmp_kickback (<= 0.3 mV) and
+       cmp_idle (<= 1 nA) at every corner: decision 54.1, 119.4 and 36.4 ns, kickback left after a
+       strobe 0.004, 0.007 and 0.023 mV, 0.05, 0.04 and 0.27 nA at tt, ss_cold and ff_hot
+       (schematic, commit 6d08220). Offset over 10 mismatch samples at tt: sigma 0.696 mV against
+       the 0.5 mV budget, open (doc/failures.rst, signoff/pending). Calibration row on it: see
+       the calib bench in README section 3.
    * - C4
      - high
      - Wire estimates only on COL and CLK: none on AOUT, the integrating nodes, inp/inn, the phase lines,

@@ -121,6 +121,38 @@ SR latch of the comparator sits metastable at the operating point
   Fix: none in the cell. A bench that reads OUT before the first strobe sets the state by .ic
   (the comparator bench does); the channel benches do not yet.
 
+The comparator was a double tail, not the StrongARM that the specification names
+  Seen: the review of the channel as built (C3). The first StrongARM in its place (commit 7f1ab07,
+  150 um2 pair under lvt cross-coupled pfets) gave an offset sigma of 1.13 mV over 10 samples,
+  trip-point strobes that did not settle within the strobe (427 to 434 ns), hysteresis up to
+  1.5 mV and 351 nA with CLK low at ff_hot (comparator bench, schematic).
+  Cause: the old comparator bench had no cmp_mux and let its integrators float from the mux's
+  off-leakage (they started at 0.27 V). With lvt cross pfets the pair's drains rose only ~0.45 V
+  before the latch conducted, so the pair's gain over the latch was low and the first inverters,
+  equal on both sides, set both outputs at ss_cold (the outputs sat together at 1.1 V). The L=0.15
+  logic pfets leaked ~25 nA/um at ff_hot, the W=8 L=0.15 tail through its reset.
+  Fix: the bench goes through cmp_mux with the integrators started by .ic; standard-Vt cross
+  pfets (the drains integrate ~0.9 V first), cross nfets W/L 8 that hold the outputs' common
+  level at ~0.6 V, first inverters skewed high (nfet L=1), hvt logic pfets, tail W=2 L=0.5, pair
+  W L = 270 um2 and cross pfets W=16. ``signoff sim signoff/aroquad.toml comparator --corner
+  tt,ss_cold,ff_hot`` (commit 6d08220, schematic): offset 0, 0 and 0 mV and hysteresis 0 (below
+  the ramp's 0.03 mV) without mismatch, decision 54.1, 119.4 and 36.4 ns, kickback left after a
+  strobe 0.004, 0.007 and 0.023 mV, 0.05, 0.04 and 0.27 nA with CLK low; rows cmp_delay,
+  cmp_kickback and cmp_idle hold them.
+
+Comparator offset sigma 0.70 mV over 10 samples against a 0.5 mV budget
+  Seen: ``signoff sim signoff/aroquad.toml comparator --corner tt --samples 10`` (commit 6d08220,
+  schematic): offsets 0.33, 0.39, 0.12, 1.32, -0.18, 0.51, 0.21, 0.84, -1.335 and 0 mV, sigma
+  0.696 mV about a mean of 0.22 mV. The first cut (150 um2 pair) gave 1.13 mV.
+  Cause: not separated. The pair alone, at the kit's pfet mismatch (~5.5 mV um a device), predicts
+  ~0.47 mV at 270 um2 a device; the cross pfets (8 um2, their offset divided by ~15 at the input)
+  ~0.18 mV; together ~0.50 mV. Ten samples hold sigma only to about +-25 %, so the excess may be
+  partly the draw. A larger pair raises the input capacitance (~2.3 pF a side against Cint's
+  2.1 pF) that already takes ~30 % of the input while CLK is high.
+  Fix: open (two attempts: 150 um2, then 270 um2 with stronger cross pfets). The residual offset
+  budget holds it at 3 sigma = 2.1 mV plus 0.6 LSB of the search, 2.8 mV against the offset row's
+  3 mV; signoff/pending carries it.
+
 Trim
 ----
 
@@ -281,6 +313,19 @@ Integrator starts of the model's bank runs did not take at ss_cold
   Fix: one deck a start, 0.35 and 0.65 V; aroquad.model.integrator_step_from_runs refuses starts
   less than 0.2 V apart, so a start that does not take fails the bench instead of skewing it.
   benches/bank.sp's own runs still use alterparam and are not run by any row.
+
+Channel runs took two cores each
+  Seen: the channel bench at tt (``signoff sim``, four 60-period runs beside four comparator runs,
+  eight processes on the eight cores) took about 45 min of wall time; a 6-period copy of its run A
+  alone showed two threads at ~100 % each, 186.6 s of CPU in 100 s of wall time (scratch run, tt).
+  Cause: the channel's decks (benches/channel.py, and the decks of the model, curves, power,
+  startup, amp_ac, amp_loop, pixel_loop and four more) did not set num_threads, so ngspice's
+  OpenMP device evaluation ran two threads; with eight runs at once that is sixteen threads on
+  eight cores. The co-simulation thread itself waits on a condition variable.
+  Fix: ``set num_threads=1`` at the top of every .control block: the same copy took 146.0 s of CPU
+  in 148.6 s of wall time, with the same 7331 accepted time points. The interlocked non-overlap
+  stage (208 transistors against 104) is most of the rest of the runs' cost: the copy with the
+  earlier stage took 105.5 s of CPU with two threads against 186.6 s.
 
 Channel runs stopped by the bench's own clock limit in CI
   Seen: the CI run of commit bd41131 (clean clone, 57 min) gave no channel figure at any corner:
