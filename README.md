@@ -102,9 +102,10 @@ every strobe. The parameters come from block simulations at the corner: the bank
 comparator's trip points on the comparator bench's ramp (offset and hysteresis). The trim is taken
 as drawn, with equal units, because one-period maps can't resolve a single unit. The comparator's
 noise is an estimate, since ngspice devices are silent in transient. It is the .noise of the
-comparator's input stage (CLK high, preamp drains held at 0.25 V), referred to the input and
-integrated from 1/(32 ms) to 1/(2 T), where the window T runs from the drain reset's release until
-a latch output has fallen by 10 % of VDD in a transient strobe. The latch's own noise is left out.
+StrongARM's input pair (CLK high, both drains held at 0.25 V, inputs at the common mode that the
+integrators carry at the reset's release), referred to the input and integrated from 1/(32 ms) to
+1/(2 T), where the window T runs from the reset's release until a latch output has risen to 10 % of
+VDD in a transient strobe. The latch's own noise is left out.
 The sweep sets pair offsets from -33.05 to +32.99 LSB in steps of 0.37 LSB, with 32 noise seeds
 each, on both pairs (11456 searches). code_err_lsb is the largest distance from the chosen code to
 the fractional code that nulls the offset seen through the comparator, held to 0 and 63.
