@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import channel  # noqa: E402
-from aroquad import measure, runs  # noqa: E402
+from aroquad import frontend, measure, runs  # noqa: E402
 
 
 def ac_sweep_deck(env):
@@ -34,22 +34,6 @@ meas ac gmax max gain
 """
 
 
-def read_sweep(path):
-    """Frequency, gain and phase columns of ngspice's wrdata file (a frequency column before each)."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 4:
-            raise measure.MeasureError(f"{path}: line with {len(fields)} fields: {line!r}")
-        frequency, gain, _, phase = (float(field) for field in fields)
-        rows.append((frequency, gain, phase))
-    if len(rows) < 10:
-        raise measure.MeasureError(f"{path}: only {len(rows)} points")
-    return rows
-
-
 def upper_corner_hz(rows, peak):
     """First frequency above the peak where the gain falls below peak / sqrt(2)."""
     top = max(range(len(rows)), key=lambda k: rows[k][1])
@@ -63,7 +47,7 @@ def main():
     env = runs.environment()
     folder = Path(env["SIGNOFF_DIR"]) / "ac"
     values = runs.run(ac_sweep_deck(env), folder, ["g1", "gmax"])
-    rows = read_sweep(folder / "ac.csv")
+    rows = frontend.read_sweep(folder / "ac.csv")
     print(f"gain_mv_per_pct = {1e3 * values['g1'] * channel.IPH * 0.01:.4f}")
     print(f"upper_3db_khz = {upper_corner_hz(rows, values['gmax']) / 1e3:.1f}")
 

@@ -211,10 +211,12 @@ signoff/aroquad.toml.
        the estimated wire loads of C4 (AOUT 36 fF, the column 0.4 pF).
      - ``frontend`` bench at 2, 20 and 200 nA, project rows frontend_bw (400 to 600 kHz at 20 nA) and
        select_ron (<= 20 kOhm), on spice/channel_analog.sp with its wire loads: 467, 426 and 486 kHz at
-       20 nA at tt, ss_cold and ff_hot; select at most 2.71, 11.17 and 1.02 kOhm (the worst light). The response per % stays within ~10 % from 2 to 20 nA, where the log
-       element is 120 to 230 mV below threshold, and rises 19 to 24 % more at 200 nA (35 mV below
-       threshold). At 2 nA the front end peaks by 3 to 4 dB near 230 kHz; no row holds the pixel
-       loop's margin below 20 nA.
+       20 nA at tt, ss_cold and ff_hot; select at most 2.71, 11.17 and 1.02 kOhm (the worst light).
+       In the bench's run before the wire loads (commit 54edf46) the response per % stayed within
+       ~10 % from 2 to 20 nA, where the log element is 120 to 230 mV below threshold, and rose 19 to
+       24 % more at 200 nA (35 mV below threshold); that spread was not read again with the loads.
+       At 2 nA the front end peaks by 3 to 4 dB near 230 kHz; no row holds the pixel loop's margin
+       below 20 nA.
    * - C2b
      - medium
      - Each Cs kicks AOUT when it starts to track; at 163 kHz ~6 % of the kick was estimated left at the
