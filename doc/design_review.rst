@@ -237,8 +237,9 @@ signoff/aroquad.toml.
        cmp_idle (<= 1 nA) at every corner: decision 54.1, 119.4 and 36.4 ns, kickback left after a
        strobe 0.004, 0.007 and 0.023 mV, 0.05, 0.04 and 0.27 nA at tt, ss_cold and ff_hot
        (schematic, commit 6d08220). Offset over 10 mismatch samples at tt: sigma 0.696 mV against
-       the 0.5 mV budget, open (doc/failures.rst, signoff/pending). Calibration row on it: see
-       the calib bench in README section 3.
+       the 0.5 mV budget, open (doc/failures.rst, signoff/pending). The calibration row on it
+       (calib bench, commit c857b5b's circuit): 0.589, 0.593 and 0.649 LSB, comparator noise 69, 53
+       and 87 uV (.noise estimate).
    * - C4
      - high
      - Wire estimates only on COL and CLK: none on AOUT, the integrating nodes, inp/inn, the phase lines,
