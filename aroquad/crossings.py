@@ -14,7 +14,7 @@ PARTS = ("aroquad", "demod")
 
 # Figures that no row judges, printed by the benches and kept in the record
 FIGURES = {
-    "comparator": [("offset_mv", "mV"), ("hysteresis_mv", "mV"), ("delay_ns", "ns"), ("kickback_mv", "mV"), ("idle_na", "nA")],
+    "comparator": [("offset_mv", "mV"), ("hysteresis_mv", "mV")],
     "startup": [("vref_v", "V"), ("vt_v", "V")],
     "vt_loop": [("dip_mv", "mV"), ("recover_ns", "ns")],
     "frontend": [("upper_3db_khz_2n", "kHz"), ("upper_3db_khz_200n", "kHz"), ("resp_mv_per_pct_20n", "mV")],
@@ -194,9 +194,11 @@ def write_rst(runs, target, root, date, commit, cpu_min=None):
         found = runs[part]
         body = []
         for name, row in found[0].rows.items():
-            limit = row.limits or "not printed"
-            if row.limits and row.limits != "no limit":
-                limit = f"{row.limits} {row.unit}".strip()
+            # the limit as the first crossing that printed one gave it
+            given = next((run.rows[name] for run in found if run.rows[name].limits), row)
+            limit = given.limits or "not printed"
+            if given.limits and given.limits != "no limit":
+                limit = f"{given.limits} {given.unit}".strip()
             body.append([f"``{name}``", limit] + [run.rows[name].cell(short=True) for run in found])
         table(lines, ["row", "limit"] + [f"``{name}``" for name in crossings], body, [14, 12] + [10] * len(crossings))
 

@@ -50,7 +50,7 @@ def test_a_log_gives_each_row_as_printed(tmp_path):
     assert (gain.value, gain.unit, gain.limits, gain.status) == ("29.262", "dB", "at least 27, at most 34", "met on the schematic")
     assert gain.cell() == "29.262 dB, met on the schematic"
     assert run.figures["comparator"]["offset_mv"] == "0.015"
-    assert run.figures["comparator"]["delay_ns"] == "84.239"
+    assert run.figures["comparator"]["hysteresis_mv"] == "0.03"
 
 
 def test_a_missed_row_and_a_row_not_measured_are_misses(tmp_path):
