@@ -216,7 +216,9 @@ signoff/aroquad.toml.
        ~10 % from 2 to 20 nA, where the log element is 120 to 230 mV below threshold, and rose 19 to
        24 % more at 200 nA (35 mV below threshold); that spread was not read again with the loads.
        At 2 nA the front end peaks by 3 to 4 dB near 230 kHz; no row holds the pixel loop's margin
-       below 20 nA.
+       below 20 nA. Open: at the crossings (``make crossings``) the 20 nA bandwidth spans 324.9 kHz
+       (ss, 70 C, 1.62 V) to 602.5 kHz (ff, 0 C, 1.98 V), and kick_left reaches 0.230 % at the
+       slow hot crossing (signoff/pending).
    * - C2b
      - medium
      - Each Cs kicks AOUT when it starts to track; at 163 kHz ~6 % of the kick was estimated left at the
