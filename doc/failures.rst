@@ -327,6 +327,17 @@ Channel runs took two cores each
   stage (208 transistors against 104) is most of the rest of the runs' cost: the copy with the
   earlier stage took 105.5 s of CPU with two threads against 186.6 s.
 
+CI run of d6af357 stopped by the channel bench's 110-minute limit
+  Seen: `.ci/run` on a clean clone of d6af357: 2 h 26 min of wall time, 47261 CPU-s; the channel
+  bench had not finished after 110 minutes at tt, ss_cold and ff_hot, so function, function_tt,
+  phase and channel_balance were not measured. signoff ran the three channel corners (twelve
+  60-period runs) beside five rejection samples (twenty runs): 32 ngspice processes on 8 cores,
+  each at ~0.245 of a core (7.3 CPU-min in 30 min of wall time).
+  Cause: a 60-period channel run now costs ~25 CPU-min or more (interlocked stage, note above),
+  and the whole spec group ~1000 CPU-min, beyond 120 min on 8 cores even with no waiting.
+  Fix: open. The CI needs the run cost of the channel and rejection benches cut, or their runs
+  restructured, before the slot lock can keep each run within its limit.
+
 Channel runs stopped by the bench's own clock limit in CI
   Seen: the CI run of commit bd41131 (clean clone, 57 min) gave no channel figure at any corner:
   "ngspice did not finish in 40 minutes" for run A at tt, with the load at 32 on 8 cores.

@@ -26,7 +26,8 @@ XMT   tail clkb VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 * started from another channel charge and left ~15 % of the input as a step after its reset.
 XMT2  tail clkb VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Input pair: pfet for the 0.5 V common mode; W L = 270 um2 each, offset sigma ~0.47 mV at the
-* kit's pfet mismatch (~5.5 mV um a device); W/L = 120 for current at ss_cold, where Vsg ~ |Vt|.
+* kit's pfet mismatch (~5.5 mV um a device) by Pelgrom; 10 samples gave 0.70 mV (doc/failures.rst).
+* W/L = 120 for current at ss_cold, where Vsg ~ |Vt|.
 XMP1  dp   INP  tail VDD sky130_fd_pr__pfet_01v8 W=180 L=1.5 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
 XMP2  dn   INN  tail VDD sky130_fd_pr__pfet_01v8 W=180 L=1.5 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58
 * Cross-coupled pfets on the pair's drains: standard Vt, so the drains integrate ~0.9 V (lvt: 0.45 V)

@@ -40,7 +40,8 @@ signed off. Today the run ends in `SIGNOFF OPEN`: every figure not yet met, and 
 specification not built yet, stands in signoff/pending with its reason, and CI prints that list.
 
 Longer runs are make targets outside CI whose results are recorded: `make trim` (the trim search at
-one corner), `make curves` (the datasheet's curves) and `make crossings`. The last runs each block's
+one corner), `make cmp-offset` (the comparator's offset over ten mismatch samples), `make curves`
+(the datasheet's curves) and `make crossings`. The last runs each block's
 short bench once at each crossing that the specification's ranges allow (slow and hot, slow and cold
 at high supply, fast and cold, fast and hot at low supply, and passives against transistors) and
 writes what signoff printed into doc/crossings.rst. signoff's `--at` sets only supply and temperature,
@@ -111,6 +112,15 @@ each, on both pairs (11456 searches). code_err_lsb is the largest distance from 
 the fractional code that nulls the offset seen through the comparator, held to 0 and 63.
 
 ## 3. Results
+
+Not yet brought up to date: the table below gives the figures of the channel before the repairs of
+the review of the channel as built (interlocked non-overlap stage, transmission-gate select, wire
+loads, StrongARM). The figures of the repaired channel are in doc/design_review.rst (section
+"Review of the first channel as built", each with its run) and doc/crossings.rst. The CI run of
+commit d6af357 (`.ci/run` on a clean clone, 2 h 26 min of wall time, 47261 CPU-s) did not pass: the
+channel bench had not finished after its 110 minutes at any corner, with 32 ngspice processes on the
+8 cores (doc/failures.rst). In it every other row of signoff/aroquad.toml was met or pending, among
+them rej2f 64.31 to 78.53 dB over the 10 samples, and signoff/demod.toml passed.
 
 The following table holds every row of the specification with the figure measured so far, and the
 figures that the design review asks for. Every figure is from the schematic (first-cut transistors,
@@ -217,5 +227,5 @@ of it the start-up run at slow_cold_high that signoff stopped unfinished (doc/fa
 | tests/ | pytest tests, Icarus benches (tests/logic), planted faults (tests/faults) |
 | flow/ | the logic's flow script, its configuration and timing constraints |
 | layout/ | the demodulator's layout: its klayout.db script, the Magic step and the committed layout/demod.mag |
-| signoff/ | the locked limits, the configurations (aroquad.toml; demod.toml for the drawn demodulator) and the pending list; signoff/slow holds configurations of runs outside CI (trim, crossings) |
+| signoff/ | the locked limits, the configurations (aroquad.toml; demod.toml for the drawn demodulator) and the pending list; signoff/slow holds configurations of runs outside CI (trim, the comparator's offset samples, crossings) |
 | doc/ | design review table, design failure notes, the sequencer's interface (doc/sequencer.rst), the demodulator layout (doc/layout.rst), the crossings record (doc/crossings.rst, `make crossings`) |
