@@ -2,11 +2,16 @@
 # runs.py -- ngspice runs of a command bench
 # ================================================================================================
 """One ngspice process a run, one thread each, in a folder of its own. A run that ngspice reports
-as failed, or that prints none of the values asked for, raises."""
+as failed, or that prints none of the values asked for, raises. Every run waits for a slot: at most
+as many ngspice processes at once as there are cores, the longest waiting run first."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from .measure import MeasureError, read_values
@@ -31,16 +36,111 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run(deck_text, folder, names):
-    """Write the deck into folder, run ngspice there and return the values named. No clock limit here:
-    a run's length is set by its stop time, and signoff bounds the bench as a whole."""
+# ------------------------------------------------------------------------------------------------
+# Slots
+# ------------------------------------------------------------------------------------------------
+# Each ngspice process takes a core and ~0.5 GB; more processes than cores cost ~2x their CPU and can
+# run the machine out of memory. Every run of every bench of one clone takes a slot in build/slots.
+# A waiting run holds a ticket named by its weight (simulated time) and arrival; the heaviest ticket
+# takes the next free slot, and only while fewer ngspice processes run on the machine than there are
+# slots, so decks that signoff starts itself count too. A ticket or slot is held by a file lock, which
+# the kernel drops when its process ends: a bench killed by its time limit leaves nothing held.
+SLOT_DIR = ROOT / "build/slots"
+POLL = 0.5
+
+
+def ngspice_processes():
+    """ngspice processes running on the machine."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
+def _ticket_key(path):
+    try:
+        weight, arrival = path.name.split("_")[1:3]
+        return -float(weight), int(arrival)
+    except ValueError:
+        raise RunError(f"unreadable ticket {path} in the slot folder") from None
+
+
+def _live_tickets(directory):
+    """Tickets whose holder is still waiting; a ticket whose lock is free is left over and goes."""
+    live = []
+    for path in directory.glob("ticket_*"):
+        try:
+            with open(path, "a") as handle:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            path.unlink(missing_ok=True)
+        except BlockingIOError:
+            live.append(path)
+        except OSError:
+            pass
+    return sorted(live, key=_ticket_key)
+
+
+@contextlib.contextmanager
+def slot(weight=0.0, directory=None, count=None, running=ngspice_processes):
+    """Hold one of count slots (the machine's cores by default) for the block's duration."""
+    directory = Path(directory or SLOT_DIR)
+    directory.mkdir(parents=True, exist_ok=True)
+    count = count or os.cpu_count() or 1
+    ticket = directory / f"ticket_{weight:.6e}_{time.time_ns()}_{os.getpid()}_{threading.get_ident()}"
+    # made and locked under the queue's lock, so that no other run takes it for a left-over
+    with open(directory / "queue.lock", "w") as queue:
+        fcntl.flock(queue, fcntl.LOCK_EX)
+        waiting = open(ticket, "w")
+        fcntl.flock(waiting, fcntl.LOCK_EX)
+    held = None
+    try:
+        while held is None:
+            with open(directory / "queue.lock", "w") as queue:
+                fcntl.flock(queue, fcntl.LOCK_EX)
+                tickets = _live_tickets(directory)
+                if tickets and tickets[0] == ticket and running() < count:
+                    for number in range(count):
+                        handle = open(directory / f"slot_{number}", "w")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        held = handle
+                        break
+                if held is not None:
+                    ticket.unlink(missing_ok=True)
+            if held is None:
+                time.sleep(POLL)
+    finally:
+        waiting.close()
+        ticket.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        held.close()
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+
+def run(deck_text, folder, names, weight=0.0):
+    """Write the deck into folder, run ngspice there in a slot and return the values named. weight
+    orders the queue (the run's simulated time; the longest first). No clock limit here: a run's
+    length is set by its stop time, and signoff bounds the bench as a whole."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     log = folder / "run.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace")
+    with slot(weight):
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace")
     log.write_text(done.stdout)
     failed = FAILURE.search(done.stdout)
     if done.returncode != 0 or failed:

@@ -6,6 +6,9 @@
 The Icarus run inside d_cosim can't be reset within one ngspice process, so each of the four
 stimulus runs (A to D) is an ngspice process of its own; with one header and one seed they draw
 the same mismatch. The .ac reference of pixel and amplifier is one more run, without the logic.
+With --phase the bench also compares the 1f phase with the .ac and runs the model against its own
+runs A and B: the front end from the .ac at 1f to 7f, each integrator's step from one-period maps
+of the bank in the channel's analog part (two more runs).
 """
 
 import argparse
@@ -18,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from aroquad import measure, runs  # noqa: E402
+from aroquad import model as behaviour  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
 # Stimulus and timing
@@ -79,7 +83,7 @@ def ac_circuit(env):
 {runs.channel_analog_include()}
 IPH     pd 0 DC {IPH} AC 1
 Xana    pd ibias lo lo lo lo lo {code_nodes('i', CODE)} {code_nodes('q', CODE)}
-+       hi lo lo lo hi lo lo lo lo lo lo lo cmpout vdd 0 channel_analog
++       hi lo lo lo hi lo lo lo lo lo lo lo v0 v90 v180 v270 cmpout vdd 0 channel_analog
 Ccmp    cmpout 0 5f
 * reltol 1e-5: at 1e-3 the device currents of the operating point are only good to ~0.6 nA
 .options reltol=1e-5
@@ -100,22 +104,125 @@ print out_imbalance_na"""
 
 
 def ac_deck(env):
-    """The .ac reference: phase and gain of AOUT per unit photocurrent at 1f to 3f."""
+    """The .ac reference: phase and gain of AOUT per unit photocurrent at 1f to 3f, and its real and
+    imaginary parts at 1f to 7f for the model."""
+    harmonics = behaviour.HARMONICS
+    parts = "\n".join(f"meas ac hr{k} find hre at={k * FMOD}\nmeas ac hi{k} find him at={k * FMOD}"
+                      for k in range(1, harmonics + 1))
     return f"""aroquad channel .ac reference
 {ac_circuit(env)}
 .control
 set num_threads=1
 {balance_control()}
-ac lin 3 {FMOD} {3 * FMOD}
+ac lin {harmonics} {FMOD} {harmonics * FMOD}
 let phase = 180 / pi * cph(v(xana.aout))
 let gain = mag(v(xana.aout))
+let hre = real(v(xana.aout))
+let him = imag(v(xana.aout))
 meas ac ph1 find phase at={FMOD}
 meas ac ph2 find phase at={2 * FMOD}
 meas ac ph3 find phase at={3 * FMOD}
 meas ac mag1 find gain at={FMOD}
+{parts}
 .endc
 .end
 """
+
+
+AC_NAMES = ["ph1", "ph2", "ph3", "mag1", "out_imbalance_na"] + [f"h{part}{k}" for k in range(1, behaviour.HARMONICS + 1)
+                                                                 for part in "ri"]
+
+
+# ------------------------------------------------------------------------------------------------
+# One-period maps of the bank in the channel's analog part, for the model
+# ------------------------------------------------------------------------------------------------
+# Each integrator is read before its first share and after two more: a = 1 - s from two runs whose
+# starts lie 0.3 V apart. MUTE is closed, as in calibration, so that AOUT sits at VREF; the step a
+# is set by the capacitors and switches and not by AOUT's level. At a 100 ns largest step and
+# reltol 1e-4 two identical integrators agree within ~12 uV after a share at tt (calibration bench).
+MAP_READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
+MAP_SHARES = 2
+MAP_STARTS = (0.35, 0.65)
+MAP_APART = 0.2
+
+
+def map_instants(k):
+    first, second = MAP_READS[k]
+    return first, second + (MAP_SHARES - 1) * PERIOD
+
+
+def maps_deck(env, run, start, reltol=1e-4):
+    reads = "\n".join(f"meas tran r{run}_{k}_{n} find v(v{angle}) at={at:.9g}"
+                      for k, angle in enumerate((0, 90, 180, 270)) for n, at in enumerate(map_instants(k)))
+    stop = map_instants(3)[1] + 0.1e-6
+    return f"""aroquad channel: one-period maps of the bank, run {run}
+{common(env)}
+{runs.channel_analog_include()}
+.include "{ROOT / 'benches/bank_fixture.sp'}"
+
+* light at its mean, MUTE closed
+IPH     pd 0 DC {IPH}
+Xslots  p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 vdd 0 bank_slots
+Xstarts v0 v90 v180 v270 0 bank_starts vic={start}
+Xana    pd ibias hi lo lo lo lo {code_nodes('i', CODE)} {code_nodes('q', CODE)}
++       p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 v0 v90 v180 v270 cmpout vdd 0 channel_analog
+Ccmp    cmpout 0 5f
+
+.options reltol={reltol:g} klu
+
+.control
+set num_threads=1
+save v(v0) v(v90) v(v180) v(v270)
+tran {STEP} {stop:.9g}
+{reads}
+.endc
+.end
+"""
+
+
+def map_names(run):
+    return [f"r{run}_{k}_{n}" for k in range(4) for n in range(2)]
+
+
+def integrator_steps(values):
+    """a of each integrator from the two map runs."""
+    return tuple(behaviour.integrator_step_from_runs(*(values[f"r{run}_{k}_{n}"] for run in range(2) for n in range(2)),
+                                                     MAP_SHARES, MAP_APART) for k in range(4))
+
+
+def model_figures(ac, steps, done, periods):
+    """The model's 1f against the transistors' from runs A and B: same stimulus, run length and
+    sampling instants (the runs' last P1E_k falls)."""
+    front_end = behaviour.FrontEnd(tuple(complex(ac[f"hr{k}"], ac[f"hi{k}"]) for k in range(1, behaviour.HARMONICS + 1)),
+                                   FMOD)
+    bank = behaviour.Bank(steps)
+    transistors, modelled = {}, {}
+    for name in ("A", "B"):
+        values, modulation_zero = done[name]
+        sign1, sign2 = measure.SIGNS[name]
+        stimulus = behaviour.Stimulus(IPH, sign1 * M1, sign2 * M2, FMOD, modulation_zero, SLOT0, FADE)
+        timing = behaviour.Timing.from_last_falls(SLOT0, FMOD, periods, [values[f"ts{k}"] for k in range(4)])
+        reading = behaviour.run(stimulus, front_end, bank, timing)
+        transistors[name] = (values["v0"] - values["v180"], values["v90"] - values["v270"])
+        modelled[name] = (reading.i, reading.q)
+    first_model = behaviour.first_harmonic(modelled["A"], modelled["B"])
+    first_tran = behaviour.first_harmonic(transistors["A"], transistors["B"])
+    print("model: log pixel, front end from the .ac at the corner, integrators from the bank's one-period maps")
+    print(f"model_f1_err_db = {behaviour.error_db(first_model, first_tran):.4f}")
+    print(f"model_f1_mv = {1e3 * math.hypot(*first_model):.4f}")
+    print(f"model_tran_f1_mv = {1e3 * math.hypot(*first_tran):.4f}")
+    print(f"model_settled_pct = {100 * behaviour.settled_fraction(first_model, front_end, IPH, M1):.3f}")
+    print_steps(steps)
+
+
+def print_steps(steps):
+    """Each integrator's step a and time constant, and the step's spread within each pair."""
+    for k, a in enumerate(steps):
+        print(f"tau{k}_periods = {1 / a:.4f}")
+        print(f"step{k} = {a:.6f}")
+    spread_i, spread_q = behaviour.pair_spreads_pct(steps)
+    print(f"step_spread_i_pct = {spread_i:.4f}")
+    print(f"step_spread_q_pct = {spread_q:.4f}")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -132,7 +239,7 @@ def tran_deck(env, name, periods):
     fade = f"(time < {SLOT0}) ? 0 : ((time < {SLOT0 + FADE}) ? 0.5 * (1 - cos(pi * (time - {SLOT0}) / {FADE})) : 1)"
     light = (f"{IPH} * (1 + ({fade}) * ({sign1 * M1} * sin(2 * pi * {FMOD} * (time - {modulation_zero}))"
              f" - {sign2 * M2} * cos(4 * pi * {FMOD} * (time - {modulation_zero}))))")
-    probes = " ".join(f"v(xch.xana.v{angle})" for angle in (0, 90, 180, 270))
+    probes = " ".join(f"v(xch.v{angle})" for angle in (0, 90, 180, 270))
     edges = " ".join(f"v(xch.p1e_{k})" for k in range(4))
     return f"""aroquad channel run {name}
 {common(env)}
@@ -160,10 +267,10 @@ Ccmp    cmpout 0 5f
 set num_threads=1
 save {probes} {edges}
 tran {STEP} {stop}
-meas tran v0   find v(xch.xana.v0)   at={read_at}
-meas tran v90  find v(xch.xana.v90)  at={read_at}
-meas tran v180 find v(xch.xana.v180) at={read_at}
-meas tran v270 find v(xch.xana.v270) at={read_at}
+meas tran v0   find v(xch.v0)   at={read_at}
+meas tran v90  find v(xch.v90)  at={read_at}
+meas tran v180 find v(xch.v180) at={read_at}
+meas tran v270 find v(xch.v270) at={read_at}
 meas tran ts0 when v(xch.p1e_0)={half} fall=last
 meas tran ts1 when v(xch.p1e_1)={half} fall=last
 meas tran ts2 when v(xch.p1e_2)={half} fall=last
@@ -229,21 +336,41 @@ print leak_lh
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--periods", type=int, default=60)
-    parser.add_argument("--phase", action="store_true", help="also the .ac reference and the phase figures")
+    parser.add_argument("--phase", action="store_true", help="also the .ac reference, the phase figures and the model")
+    parser.add_argument("--maps-only", action="store_true", help="only the bank's one-period maps and their pair spreads")
     arguments = parser.parse_args()
     env = runs.environment()
     base = Path(env["SIGNOFF_DIR"])
+
+    if arguments.maps_only:
+        # reltol 1e-6: ngspice's charge error of ~0.1 mV a share at 1e-4 is ~1 % of a on 0.3 V of
+        # start difference, as large as the spread to be resolved
+        with ThreadPoolExecutor(len(MAP_STARTS)) as pool:
+            jobs = [pool.submit(runs.run, maps_deck(env, run, start, 1e-6), base / f"maps{run}", map_names(run))
+                    for run, start in enumerate(MAP_STARTS)]
+            maps = {name: value for job in jobs for name, value in job.result().items()}
+        print_steps(integrator_steps(maps))
+        return
 
     def one(name):
         folder = base / f"run_{name}"
         folder.mkdir(parents=True, exist_ok=True)
         runs.link_logic(folder)
         text, modulation_zero = tran_deck(env, name, arguments.periods)
-        return runs.run(text, folder, ["v0", "v90", "v180", "v270", "ts0", "ts1", "ts2", "ts3"]), modulation_zero
+        # weight: the run's simulated time, so that the longest runs take the first free cores
+        weight = SLOT0 + (arguments.periods + 1) * PERIOD
+        return runs.run(text, folder, ["v0", "v90", "v180", "v270", "ts0", "ts1", "ts2", "ts3"], weight), modulation_zero
 
-    # The four runs are independent processes of one thread each.
-    with ThreadPoolExecutor(len(measure.RUNS)) as pool:
-        done = dict(zip(measure.RUNS, pool.map(one, measure.RUNS)))
+    # Independent processes of one thread each; runs.run holds each in a slot of the machine's cores.
+    with ThreadPoolExecutor(len(measure.RUNS) + 4) as pool:
+        jobs = {name: pool.submit(one, name) for name in measure.RUNS}
+        if arguments.phase:
+            ac_job = pool.submit(runs.run, ac_deck(env), base / "ac", AC_NAMES)
+            map_jobs = [pool.submit(runs.run, maps_deck(env, run, start), base / f"maps{run}", map_names(run))
+                        for run, start in enumerate(MAP_STARTS)]
+            switch_job = pool.submit(runs.run, switch_deck(env), base / "switches",
+                                     ["ron_max", "leak_ll", "leak_hl", "leak_hh", "leak_lh"])
+        done = {name: job.result() for name, job in jobs.items()}
     results, sampling = {}, {}
     for name, (values, modulation_zero) in done.items():
         results[name] = (values["v0"] - values["v180"], values["v90"] - values["v270"])
@@ -261,7 +388,7 @@ def main():
     print(f"spacing_err_ns = {1e9 * skew:.3f}")
 
     if arguments.phase:
-        ac = runs.run(ac_deck(env), base / "ac", ["ph1", "ph2", "ph3", "mag1", "out_imbalance_na"])
+        ac = ac_job.result()
         print(f"out_imbalance_na = {ac['out_imbalance_na']:.5f}")
         t0 = times[0]
         measured = measure.phase_ab_deg(results, t0, FMOD)
@@ -277,14 +404,17 @@ def main():
         print(f"settled_pct = {100 * math.hypot(*first) / ideal:.3f}")
 
         leaks = ("leak_ll", "leak_hl", "leak_hh", "leak_lh")
-        switches = runs.run(switch_deck(env), base / "switches", ["ron_max", *leaks])
+        switches = switch_job.result()
         print(f"ron_kohm = {switches['ron_max'] / 1e3:.4f}")
         print(f"leak_pa = {1e12 * measure.largest_magnitude(switches[name] for name in leaks):.4f}")
+
+        maps = {name: value for job in map_jobs for name, value in job.result().items()}
+        model_figures(ac, integrator_steps(maps), done, arguments.periods)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (runs.RunError, measure.MeasureError) as error:
+    except (runs.RunError, measure.MeasureError, behaviour.ModelError) as error:
         print(f"channel bench failed: {error}", file=sys.stderr)
         sys.exit(1)

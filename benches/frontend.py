@@ -49,7 +49,7 @@ RPH   pd    0     100g
 
 {phases}
 Xana  pd ibias lo lo lo lo lo {code} {code}
-+     {nets[0]} lo lo lo {nets[1]} lo lo lo {nets[2]} lo lo lo cmpout vdd 0 channel_analog
++     {nets[0]} lo lo lo {nets[1]} lo lo lo {nets[2]} lo lo lo v0 v90 v180 v270 cmpout vdd 0 channel_analog
 Ccmp  cmpout 0 5f
 
 .options reltol={RELTOL}
@@ -100,11 +100,11 @@ def kick_deck(env, vref):
     half = float(env["SIGNOFF_VDD"]) / 2
     return f"""aroquad front end kick recovery
 {circuit(env, LIGHTS[1][1], phases)}
-.ic v(xana.v0) = {vref + KICK_START:.6f}
+.ic v(v0) = {vref + KICK_START:.6f}
 
 .control
 set num_threads=1
-save xana.aout p1e_0 xana.v0
+save xana.aout p1e_0 v0
 tran 2n {STOP:.6g} 0 2n
 meas tran t_start1  when v(p1e_0) = {half} rise = 1
 meas tran t_sample1 when v(p1e_0) = {half} fall = 1

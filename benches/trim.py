@@ -124,7 +124,7 @@ class Plan:
         self.holds[k].append((on, off, value))
 
     def read(self, name, k, time):
-        self.reads.append((name, f"v(xch.xana.{NODES[k]})", time))
+        self.reads.append((name, f"v(xch.{NODES[k]})", time))
         self.stop = max(self.stop, time + 0.1e-6)
 
     def average(self, name, expression, start, stop):
@@ -192,7 +192,7 @@ class Plan:
         for k, node in enumerate(NODES):
             value, switch = self._hold_waves(k)
             holds.append(f"VH{k}     hv{k} 0 {value}\nVS{k}     hs{k} 0 {switch}\n"
-                         f"SH{k}     hv{k} xch.xana.{node} hs{k} 0 trim_hold")
+                         f"SH{k}     hv{k} xch.{node} hs{k} 0 trim_hold")
         reads = "\n".join([f"meas tran {name} find {expression} at={time:.9g}" for name, expression, time in self.reads] +
                           # an average prints its span after the value, so it is printed again alone
                           [f"meas tran {name}_span avg {expression} from={start:.9g} to={stop:.9g}\n"
@@ -205,7 +205,7 @@ class Plan:
                     f"RMUTE   mute_s mute_a 1k\nXMUTE   mute_a 0 0 vdd vdd mute sky130_fd_sc_hd__buf_2")
         code_ports = " ".join(f"ti{b}" for b in range(sar.BITS - 1, -1, -1)) + " " + \
             " ".join(f"tq{b}" for b in range(sar.BITS - 1, -1, -1))
-        probes = " ".join(f"v(xch.xana.{node})" for node in NODES)
+        probes = " ".join(f"v(xch.{node})" for node in NODES)
         return f"""aroquad trim run {title}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"

@@ -333,10 +333,20 @@ CI run of d6af357 stopped by the channel bench's 110-minute limit
   phase and channel_balance were not measured. signoff ran the three channel corners (twelve
   60-period runs) beside five rejection samples (twenty runs): 32 ngspice processes on 8 cores,
   each at ~0.245 of a core (7.3 CPU-min in 30 min of wall time).
-  Cause: a 60-period channel run now costs ~25 CPU-min or more (interlocked stage, note above),
-  and the whole spec group ~1000 CPU-min, beyond 120 min on 8 cores even with no waiting.
-  Fix: open. The CI needs the run cost of the channel and rejection benches cut, or their runs
-  restructured, before the slot lock can keep each run within its limit.
+  Cause: more ngspice processes than cores. Measured since on a quiet machine, a copy of run A
+  over 4 periods (7.2 periods of simulated time with the start) took 74.4 s of CPU alone and 91 to
+  100 s each with eight copies at once (9370 accepted time points, 53743 iterations; 74 % of the
+  time in device evaluation). The earlier estimate of ~25 CPU-min a 60-period run was taken on a
+  loaded machine. Without the trim DACs the copy took 42.0 s, and with kit buffers in place of the
+  interlocked non-overlap stage 30.0 s (half the iterations): these two blocks are most of the cost
+  (scratch runs, tt, not kept). The commit after d6af357 (460dc43) also failed CI, stopped at its
+  7200 s.
+  Fix: every run of a command bench takes a slot (aroquad/runs.py): at most as many ngspice
+  processes as cores, counting those that signoff starts itself, and the longest waiting run first
+  (the channel's 60-period runs, then the rejection runs). The model row is now taken inside the
+  channel bench against its own runs A and B, with two one-period map runs beside them; the model
+  bench, which no row ran, went. The channel bench at tt then took 17.8 min of wall time and 71 CPU-min, four runs of
+  ~16 CPU-min, model included (``signoff sim signoff/aroquad.toml channel --corner tt``).
 
 Channel runs stopped by the bench's own clock limit in CI
   Seen: the CI run of commit bd41131 (clean clone, 57 min) gave no channel figure at any corner:

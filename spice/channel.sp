@@ -41,5 +41,5 @@ Xnov    ph0 ph1 ph2 ph3 p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2
 
 Xana    PD IBIAS MUTE SELQ CMPEN CMPCLK HALF
 +       TI5 TI4 TI3 TI2 TI1 TI0 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
-+       p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 CMPOUT VDD VSS channel_analog
++       p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 v0 v90 v180 v270 CMPOUT VDD VSS channel_analog
 .ends channel

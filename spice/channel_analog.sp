@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------------------------
 .subckt channel_analog PD IBIAS MUTE SELQ CMPEN CMPCLK HALF
 + TI5 TI4 TI3 TI2 TI1 TI0 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0
-+ P1_0 P1_1 P1_2 P1_3 P1E_0 P1E_1 P1E_2 P1E_3 P2_0 P2_1 P2_2 P2_3 CMPOUT VDD VSS
++ P1_0 P1_1 P1_2 P1_3 P1E_0 P1E_1 P1E_2 P1E_3 P2_0 P2_1 P2_2 P2_3 V0 V90 V180 V270 CMPOUT VDD VSS
 
 * bias and pixel
 Xbias   IBIAS vbn vbp vref vt VDD VSS                              bias

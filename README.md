@@ -26,7 +26,10 @@ make channel
 make test
 ```
 
-`make test` is what `.ci/run` calls on a fresh clone; `.ci/run` first checks for the tools below. The
+`make test` is what `.ci/run` calls on a fresh clone; `.ci/run` first checks for the tools below.
+Every ngspice run of a command bench waits for a slot (aroquad/runs.py): no more ngspice processes
+at once than the machine has cores, counting the decks that signoff starts itself, and the longest
+waiting run first. The
 Python packages (numpy, scipy, pytest, matplotlib, pinned in requirements.txt) are installed into a venv
 in the clone (`.venv`) by both targets.
 
@@ -90,9 +93,10 @@ aroquad/measure.py; the trim search with its affine settling map is in aroquad/s
 The behavioural model (aroquad/model.py) takes the log of the light before the front end's
 dynamics, passes each harmonic of it (1f to 7f) through the .ac response of pixel and amplifier at
 the corner, samples AOUT at the four measured P1E falls and shares each sample into its integrator
-with the step a from the bank's one-period maps at the corner. The model bench (benches/model.py)
-runs those block simulations and two 60-period channel runs, A (+1f +2f) and B (-1f +2f), and
-compares the 1f, (A - B) / 2 on I and Q, of the model with that of the transistors.
+with the step a from the bank's one-period maps at the corner. The channel bench (benches/channel.py)
+takes those block simulations at the corner (the .ac reference at 1f to 7f, and two map runs of the
+channel's analog part with MUTE closed, benches/bank_fixture.sp) and compares the 1f, (A - B) / 2 on
+I and Q, of the model with that of its own 60-period runs A (+1f +2f) and B (-1f +2f).
 
 The calibration bench (benches/calib.py) runs the sequencer's search (aroquad/sar.py, the same
 algorithm as rtl/cal_sequencer.sv) on a model of each pair (aroquad/calib.py). After each trial
