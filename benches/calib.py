@@ -14,7 +14,7 @@ Block simulations at the corner give the model's parameters:
     sources, at the input common mode of the window's start. The input-referred noise is
     integrated from 1 / (calibration length) to 1 / (2 window), the noise bandwidth of an
     integration over the window. The latch's own noise, divided by the pair's gain, is left out;
-  - bank, as in benches/bank.sp but with VT from the bias block: one-period maps of all four
+  - bank, in the channel's analog part with MUTE closed: one-period maps of all four
     integrators at codes 0, 32 and 63 and at 32 with HALF. Codes 0 and 63 give the mean trim step;
     the trim is then taken as drawn (aroquad/calib.py, Trim.linear): its units are equal copies, so
     without mismatch a code moves each member by half a step and HALF moves B by half a step. The
@@ -36,7 +36,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import channel  # noqa: E402
 from aroquad import calib, runs, sar  # noqa: E402
 from aroquad.measure import MeasureError  # noqa: E402
 
@@ -156,9 +158,9 @@ print noise_uv drain_ua
 # ------------------------------------------------------------------------------------------------
 # Bank
 # ------------------------------------------------------------------------------------------------
-# Each integrator is read before its share and after it (benches/bank.sp's instants), from two
+# Each integrator is read before its share and after it (the channel bench's map instants), from two
 # held start values. A steady state takes a reading's error 1 / (1 - s) ~ 37 times over. Runs with
-# a 1 ns step (as benches/bank.sp) left up to 0.1 mV between identical integrators after one share
+# a 1 ns step left up to 0.1 mV between identical integrators after one share
 # at tt and took a minute each; with a 100 ns largest step (as benches/trim.py) they agree within
 # 12 uV at tt and take 10 s. At ss_cold identical integrators still differ by up to 0.1 mV after
 # one share, so the I and Q steps differ by 7 % there; reltol 1e-5 and 1e-6 gave the same
@@ -167,39 +169,42 @@ print noise_uv drain_ua
 READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
 RUN = 16.55e-6
 STARTS = (0.45, 0.55)
-RELEASES = tuple(first - 0.65e-6 for first, _ in READS)
 SETTINGS = ((0, False), (32, False), (63, False), (32, True))
 STEP = 100e-9                # print step, also the largest time step
 PAIRS = {"i": (0, 2), "q": (1, 3)}
 
 
-def bank_circuit():
-    """benches/bank.sp's circuit with VT from the bias block, as in the channel; no readout wires,
-    as the channel top has none."""
-    text = (ROOT / "benches/bank.sp").read_text()
-    if text.count("\n.control") != 1:
-        raise runs.RunError("benches/bank.sp has no single .control block")
-    lines = text.split("\n.control")[0].splitlines()
-    kept = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    dropped = [line for line in kept if line.split()[:1] and line.split()[0].upper() in ("CW0", "CW1", "CW2", "CW3", "VVT", "RVT")]
-    if len(lines) - 1 - len(kept) != 4 or len(dropped) != 6:
-        raise runs.RunError("benches/bank.sp no longer has its four block includes, readout wires and VT source")
-    body = "\n".join(line for line in kept if line not in dropped)
-    holds = "\n".join(f"VHC{k}     hc{k}   0      PWL(0 1 {release:.9g} 1 {release + 2e-9:.9g} 0)\n"
-                      f"SHC{k}     hold   out{k}  hc{k}  0      calib_hold" for k, release in enumerate(RELEASES))
-    return body + f"""
+def bank_circuit(env):
+    """The channel's analog part with MUTE closed (AOUT held at VREF, as in calibration), the phases
+    from bench slots through the non-overlap stage and each integrator held at {vic} until 0.65 us
+    before its first reading (benches/bank_fixture.sp); both pairs at the code of b5..b0 and half,
+    driven through kit buffers."""
+    bits = "\n".join(f"VB{bit}      b{bit}s    0      {{vdd*b{bit}}}\n"
+                      f"RB{bit}      b{bit}s    b{bit}a    1k\n"
+                      f"XBB{bit}     b{bit}a    0      0      vdd    vdd    t{bit}     sky130_fd_sc_hd__buf_2"
+                      for bit in range(sar.BITS - 1, -1, -1))
+    code = " ".join(f"t{bit}" for bit in range(sar.BITS - 1, -1, -1))
+    return f"""{channel.common(env)}
+{runs.channel_analog_include()}
+.include "{ROOT / 'benches/bank_fixture.sp'}"
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 half=0 vic={STARTS[0]}
 
-* VT from the bias block at the corner; the bench's VREF source stays, as it only precharges the mux
-IBIAS    vdd    ibias  1u
-RBIAS    vdd    ibias  100meg
-XBIAS    ibias  vbn    vbp    vref_bias vt   vdd    0      bias
+* trim code of both pairs and HALF: source, 1 kOhm, kit buffer
+{bits}
+VHALF    halfs  0      {{vdd*half}}
+RHALF    halfs  halfa  1k
+XBHALF   halfa  0      0      vdd    vdd    half   sky130_fd_sc_hd__buf_2
 
-* Start holds: each integrator is held at {{vic}} through a closed switch until 0.65 us before its
-* first reading. At ss_cold the operating point fails, the transient operating point drops the .ic,
-* and the second run started 16 to 34 mV from the first instead of 60 mV.
-.model calib_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
-VHOLD    hold   0      {{vic}}
-{holds}
+* light at its mean, MUTE closed
+IPH      pd     0      DC {channel.IPH}
+Xslots   p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 vdd 0 bank_slots
+Xstarts  out0 out1 out2 out3 0 bank_starts vic={{vic}}
+Xana     pd ibias hi lo lo lo half {code} {code}
++        p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3 out0 out1 out2 out3 cmpout vdd 0 channel_analog
+Ccmp     cmpout 0      5f
+
+* gmin would add ~0.5 pA per junction at 0.5 V
+.options gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4
 """
 
 
@@ -211,14 +216,12 @@ def bank_deck(env, settings):
             reads = "\n".join(f"meas tran {name(code, half, run, k, n)} find v(out{k}) at={at}"
                               for k, pair in enumerate(READS) for n, at in enumerate(pair))
             blocks.append(f"{bits}\nalterparam half={int(half)}\nalterparam vic={start}\nreset\n"
-                          f"tran {STEP} {RUN}\n{reads}\nmeas tran vt_{code}_{int(half)}_{run} find v(vt) at=1u")
+                          f"tran {STEP} {RUN}\n{reads}\nmeas tran vt_{code}_{int(half)}_{run} find v(xana.vt) at=1u")
     return f"""aroquad calibration: bank maps against the code
-.include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
-{bank_circuit()}
+{bank_circuit(env)}
 .control
 set num_threads=1
-save v(out0) v(out1) v(out2) v(out3) v(vt)
+save v(out0) v(out1) v(out2) v(out3) v(xana.vt)
 {chr(10).join(blocks)}
 .endc
 .end

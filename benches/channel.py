@@ -352,24 +352,27 @@ def main():
         print_steps(integrator_steps(maps))
         return
 
+    # Weight in the queue of slots: the stimulus runs' simulated time, so that the longest runs take
+    # the first free cores. The bench's short runs carry it too: at weight 0 they waited behind every
+    # rejection run, and the channel bench with them.
+    weight = SLOT0 + (arguments.periods + 1) * PERIOD
+
     def one(name):
         folder = base / f"run_{name}"
         folder.mkdir(parents=True, exist_ok=True)
         runs.link_logic(folder)
         text, modulation_zero = tran_deck(env, name, arguments.periods)
-        # weight: the run's simulated time, so that the longest runs take the first free cores
-        weight = SLOT0 + (arguments.periods + 1) * PERIOD
         return runs.run(text, folder, ["v0", "v90", "v180", "v270", "ts0", "ts1", "ts2", "ts3"], weight), modulation_zero
 
     # Independent processes of one thread each; runs.run holds each in a slot of the machine's cores.
     with ThreadPoolExecutor(len(measure.RUNS) + 4) as pool:
         jobs = {name: pool.submit(one, name) for name in measure.RUNS}
         if arguments.phase:
-            ac_job = pool.submit(runs.run, ac_deck(env), base / "ac", AC_NAMES)
-            map_jobs = [pool.submit(runs.run, maps_deck(env, run, start), base / f"maps{run}", map_names(run))
+            ac_job = pool.submit(runs.run, ac_deck(env), base / "ac", AC_NAMES, weight)
+            map_jobs = [pool.submit(runs.run, maps_deck(env, run, start), base / f"maps{run}", map_names(run), weight)
                         for run, start in enumerate(MAP_STARTS)]
             switch_job = pool.submit(runs.run, switch_deck(env), base / "switches",
-                                     ["ron_max", "leak_ll", "leak_hl", "leak_hh", "leak_lh"])
+                                     ["ron_max", "leak_ll", "leak_hl", "leak_hh", "leak_lh"], weight)
         done = {name: job.result() for name, job in jobs.items()}
     results, sampling = {}, {}
     for name, (values, modulation_zero) in done.items():

@@ -13,7 +13,7 @@
 * supplies: the comparator's own, for its current
 Vdd     vdd     0       {vdd}
 Vddc    vddc    0       {vdd}
-* VREF from the bias block: output resistance and filter capacitor (estimates, as benches/bank.sp)
+* VREF from the bias block: output resistance and filter capacitor (estimates)
 Vref    vref_s  0       0.49
 Rref    vref_s  vref    10k
 Cref    vref    0       2p

@@ -294,4 +294,17 @@ signoff/aroquad.toml.
      - The steps are printed so that the spread enters the rejection budget.
      - ``steps`` bench (the bank's one-period maps at reltol 1e-6): step a = 0.02708, 0.02717 and
        0.02699 at tt, ss_cold and ff_hot; spread within a pair at most 0.0003, 0.031 and 0.0071 %
-       without mismatch. With mismatch it is not run yet.
+       without mismatch (bank deck without the amplifier). Taken again in the channel's analog part
+       with MUTE closed, at tt only: a = 0.026797 to 0.026799, spread 0.0000 and 0.0006 % (``signoff
+       sim signoff/aroquad.toml steps --corner tt``). With mismatch it is not run yet.
+   * - V3
+     - medium
+     - Benches cut other files' text into decks (the bank deck into the model and calibration decks),
+       so an edit for one deck changes another's figure; the bank deck fed no row.
+     - Circuits that decks share are files that they include: spice/channel_analog.sp (its
+       integrating nodes are ports), benches/bank_fixture.sp (bench slots and integrator start holds
+       with a parameter), benches/comparator_ramp.sp. The model runs inside the channel bench; the
+       model bench and benches/bank.sp went.
+     - channel, steps and calib benches include the fixture. runs.channel_text() still reads
+       spice/channel.sp whole and replaces the co-simulation's path to the logic with the run
+       folder's link.

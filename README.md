@@ -117,108 +117,96 @@ the fractional code that nulls the offset seen through the comparator, held to 0
 
 ## 3. Results
 
-Not yet brought up to date: the table below gives the figures of the channel before the repairs of
-the review of the channel as built (interlocked non-overlap stage, transmission-gate select, wire
-loads, StrongARM). The figures of the repaired channel are in doc/design_review.rst (section
-"Review of the first channel as built", each with its run) and doc/crossings.rst. The CI run of
-commit d6af357 (`.ci/run` on a clean clone, 2 h 26 min of wall time, 47261 CPU-s) did not pass: the
-channel bench had not finished after its 110 minutes at any corner, with 32 ngspice processes on the
-8 cores (doc/failures.rst). In it every other row of signoff/aroquad.toml was met or pending, among
-them rej2f 64.31 to 78.53 dB over the 10 samples, and signoff/demod.toml passed.
+The following table holds every row of the specification and the project's own rows with the
+figures of the CI run of commit add21e3 (`.ci/run` on a clean clone, `make test`, SIGNOFF OPEN with
+only the offset row open). Every figure is from the schematic (first-cut transistors, estimated wire
+loads) at the corner named, except the calibration row, whose figure comes from the model with its
+parameters simulated at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
+(ff, 1.98 V, 70 C). The ten mismatch samples are at tt.
 
-The following table holds every row of the specification with the figure measured so far, and the
-figures that the design review asks for. Every figure is from the schematic (first-cut transistors,
-estimated wire loads), at the corner named, made by `signoff sim signoff/aroquad.toml BENCH --corner C`.
-The channel, rejection and model figures come from the CI run of `make test` on a clean clone of
-commit 1d99dfe (VT = VDD / 2), except where a footnote names another run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C).
-
-| row | limit | tt | ss_cold | ff_hot | bench, run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function_tt, function: 2f rejection, no mismatch | >= 40 dB | 70.59 dB | 60.89 dB | 89.05 dB | channel, 60 periods |
-| phase: 1f phase against .ac | <= 3 deg | 0.62 deg | 0.07 deg | 0.82 deg | channel, 60 periods |
-| (review R3) I, Q offset at code 32, no mismatch | | 0.041, 0.071 mV | 0.36, 0.09 mV | 0.30, 0.47 mV | channel |
-| (review R4) settled fraction of the 1f vector | | 80.3 % | 77.8 % | 78.9 % | channel |
-| (review R2) track switch on-resistance, AOUT 0.3 to 0.7 V | <= 20 kOhm | 0.51 kOhm | 2.34 kOhm | 0.30 kOhm | channel |
-| (review R10) off-leakage into an integrating node | <= 1 pA | 0.008 pA | 0.004 pA | 0.54 pA | channel |
-| rej2f: 2f rejection, 10 mismatch samples | >= 40 dB | 56.81 to 66.80 dB (2) | | | rejection, 20 periods, tt samples |
-| rej2f_stretch | >= 46 dB | met, 56.81 dB worst (2) | | | rejection |
-| amp_gain | 27 to 34 dB | 29.36 dB | 29.36 dB | 29.28 dB | amp_ac |
-| amp_pm | >= 55 deg | 122.8 deg | 104 deg | 113 deg | amp_loop |
-| amp_pm_mute | >= 55 deg | 78.1 deg | 77.7 deg | 77.6 deg | amp_loop |
-| pixel_pm | >= 55 deg | 83.8 deg | 105 deg | 82.3 deg | pixel_loop |
-| startup | <= 1000 us | 1.77 us (6) | 4.39 us (6) | 0.38 us (6) | startup, 10 us ramp, uic |
-| power | <= 60 uW (tt) | 23.44 uW (6) | | | power, transient |
-| noise, noise_stretch | <= 0.12 % (0.08 %) | 0.0477 % | 0.0418 % | 0.0482 % | noise (.noise estimate) |
-| offset, offset_before: after and before the search, released, no mismatch | <= 3 mV | 0.108, 0.069 mV (3) | | | trim (`make trim`, outside CI) |
-| (muted, as the search sees it) offset after and before the search, no mismatch | | 0.140, 0.055 mV (6) | 0.352, 0.438 mV (6) | 0.086, 0.132 mV (6) | trim (`make trim`, before the released run) |
-| offset: two mismatch samples, released | <= 3 mV | 1.01, 1.35 mV (3) | | | trim (`--samples 2`, VT from the diode) |
-| (review R9) trim step and span | <= 1.3 mV, >= 30 mV | 1.2145 mV, 37.56 mV (6) | 1.2229 mV, 37.03 mV (6) | 1.1679 mV, 35.98 mV (6) | trim_reach (`make trim-reach`, outside CI) |
-| calibration: chosen code from the nulling code (model) | <= 1 LSB | 0.672 LSB | 0.651 LSB | 0.760 LSB | calib (5) |
-| (calibration) comparator noise, .noise estimate | <= 0.2 mV (budget) | 114 uV | 86 uV | 142 uV | calib (5) |
-| model: 1f of the model against the transistors | <= 0.5 dB | 0.038 dB | 0.290 dB | 0.225 dB | model, 60 periods, runs A and B (4) |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown | | | logic (Icarus: counter, sequencer against a behavioural pair, reset test) |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | 6.37 ns, 0.23 ns, 0 violations | | | flow (OpenROAD on aroquad_logic, slow and fast Liberty, 5 % derate) |
+| function_tt, function: 2f rejection, no mismatch | >= 40 dB | 74.71 dB | 72.41 dB | 81.86 dB | channel, 60 periods |
+| phase: 1f phase against .ac | <= 3 deg | 0.155 deg | 0.008 deg | 0.054 deg | channel |
+| model: 1f of the model against the transistors | <= 0.5 dB | 0.098 dB | 0.140 dB | 0.133 dB | channel, runs A and B |
+| rej2f, rej2f_stretch: 10 mismatch samples | >= 40 dB (46 dB) | 64.31 to 78.53 dB | | | rejection, 20 periods |
+| offset, offset_before | <= 3 mV | open (1) | | | trim (`make trim`, outside CI) |
+| amp_gain | 27 to 34 dB | 29.50 dB | 29.53 dB | 29.39 dB | amp_ac |
+| amp_pm | >= 55 deg | 90.8 deg | 91.8 deg | 90.1 deg | amp_loop |
+| amp_pm_mute | >= 55 deg | 74.3 deg | 74.4 deg | 73.5 deg | amp_loop |
+| pixel_pm | >= 55 deg | 80.1 deg | 83.4 deg | 77.9 deg | pixel_loop |
+| vt_pm | >= 55 deg | 86.9 deg | 85.7 deg | 87.8 deg | vt_loop |
+| noise, noise_stretch (.noise estimate) | <= 0.12 % (0.08 %) | 0.0525 % | 0.0511 % | 0.0528 % | noise |
+| calibration: chosen code from the nulling code | <= 1 LSB | 0.589 LSB | 0.593 LSB | 0.649 LSB | calib (2) |
+| power | <= 60 uW (tt) | 23.07 uW | | | power |
+| startup | <= 1000 us | 1.79 us | 3.92 us | 0.28 us | startup |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic (Icarus) |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | 6.37 ns, 0.23 ns, 0 | | | flow (slow and fast Liberty, 5 % derate) |
+| cmp_delay | <= 200 ns | 54.1 ns | 119.4 ns | 36.4 ns | comparator |
+| cmp_kickback | <= 0.3 mV | 0.004 mV | 0.007 mV | 0.023 mV | comparator |
+| cmp_idle | <= 1 nA | 0.05 nA | 0.04 nA | 0.27 nA | comparator |
+| phase_gap | >= 10 ns | 34.95 ns | 65.14 ns | 21.33 ns | phases |
+| frontend_bw: -3 dB at 20 nA | 400 to 600 kHz | 466.7 kHz | 425.9 kHz | 485.9 kHz | frontend |
+| select_ron | <= 20 kOhm | 2.71 kOhm | 11.17 kOhm | 1.02 kOhm | frontend |
+| kick_left | <= 0.1 % | 0.024 % | 0.058 % | 0.005 % | frontend |
+| amp_ac, amp_loop, pixel_loop, frontend, channel, noise balance | <= 1 nA | 0.0058 nA at most | | | each deck's operating point |
 
-(2) The CI run of commit 1d99dfe, sample 3 the worst; with VT from a diode (commit bd41131) the
-samples gave 53.98 to 68.83 dB, and the earlier 40.96 dB came from the bench's numerical error at
-reltol 1e-3.
-(3) `make trim` at tt (signoff sim of signoff/slow/trim.toml, no mismatch) after VT became VDD / 2
-(commit 9449f2a's circuit): codes 32 and 32, 0.108 mV released (I 0.108, Q 0.010 mV), 0.140 mV
-muted. The two mismatch samples (`signoff sim signoff/slow/trim.toml trim --corner tt --samples 2`)
-ran before the VT change, with VT from a diode. The offsets are read with MUTE open after the muted
-search; muted, the two samples gave 0.70 to 1.24 mV after the search, where the comparator's own
-offset (about 0.8 mV in sample 2) is what the search nulls. About 25 CPU-min a sample; the offset
-row's ten mismatch samples are not run in CI, as they would take about 250 CPU-min. A scratch run of the bench with the KLU solver (VT from the diode) gave 0.134 mV released (I 0.134, Q 0.014
-against 0.139 and 0.147 mV with the default solver) and 0.090 mV muted, in 28 CPU-min: figures of about 0.1 mV without
-mismatch are at the bench's numerical floor.
-(4) The CI run of commit 1d99dfe (60 periods). Before the VT change, `signoff sim signoff/aroquad.toml model
---corner C` with the bench of commit f87a1d5 gave 0.045, 0.293 and 0.224 dB. The
-CI run of bd41131 had missed at ss_cold (0.622 dB): the bank runs that give the model its
-integrator steps began 15 mV apart there instead of 0.4 V, and the time constants read 30 to 40
-periods (doc/failures.rst). With each start held by a bench switch they read 36.7 to 37.2 periods
-at every corner. The model still reads the 1f 3 % high at ss_cold and ff_hot (13.69 against
-13.24 mV, and 18.70 against 18.22 mV), mostly on Q. Scratch runs of the bench at ss_cold over 20
-periods gave 0.28 dB with the 2f and 0.43 dB without it, so the front end's 1f x 2f terms are not the
-cause. Not yet separated; one candidate is AOUT's recovery from each sampling capacitor's charge at
-ss_cold's 178 kHz bandwidth, which the model leaves out.
-(5) `signoff sim signoff/aroquad.toml calib --corner tt,ss_cold,ff_hot` after VT became VDD / 2
-(commit 8869fc8), 11456 searches a corner (both pairs, 179 offsets, 32 noise seeds), 4 to 6 CPU-min.
-The figures come from the model, with the trim step, the settling and the comparator's trip points
-simulated on the schematic at the corner; the comparator's noise is a .noise estimate. Trim step
-1.213, 1.186 and 1.167 mV, noise 0.094, 0.073 and 0.121 LSB rms, comparator offset 0, 0.015 and 0 mV
-(no mismatch; the ramp resolves 0.03 mV) at tt, ss_cold and ff_hot. Each figure is the largest of the
-corner's searches, so more seeds can only raise it. With VT from the diode (commit 4e9eca0) the same
-bench gave 0.740, 0.641 and 0.902 LSB.
-(6) `signoff sim` of startup and power, `make trim-reach CORNER=...` (signoff sim of
-signoff/slow/trim.toml, bench trim_reach: the trim bench's maps at codes 32, 0 and 63, no search, no
-mismatch) and `make trim` at each corner (codes 32, 32; the same step and span as trim_reach), schematic,
-after VT became VDD / 2. Before it (VT from a diode) the trim read 1.025 mV and 31.5 mV at tt,
-0.842 mV and 25.9 mV at ff_hot (3).
+The channel bench also printed these figures, which no row holds, in the same run.
 
-At the crossing corners (`make crossings`, doc/crossings.rst) every row of the short benches was
-met except start-up, which stalled unfinished at ss, 0 C, 1.98 V and was not judged at ff, 0 C,
-1.98 V (0.55 us, taken by signoff as lacking its unit); both are in doc/failures.rst.
-Open rows and parts stand in signoff/pending. The plan's review and what covers each finding are in
-doc/design_review.rst, and each design failure met so far is noted in doc/failures.rst.
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1f vector, four runs | 17.01 mV | 15.83 mV | 18.84 mV |
+| settled fraction of the 1f vector after 60 periods | 79.3 % | 79.3 % | 79.1 % |
+| I, Q offset at code 32, no mismatch | 0.64, 0.31 mV | 0.35, 0.17 mV | 0.73, 0.23 mV |
+| track switch on-resistance, AOUT 0.3 to 0.7 V | 0.51 kOhm | 2.34 kOhm | 0.30 kOhm |
+| off-leakage into an integrating node | 0.008 pA | 0.004 pA | 0.54 pA |
+| integrator step a (demodulator 0), maps at reltol 1e-4 | 0.02672 | 0.02716 | 0.02666 |
 
-The front end's response per % of modulation at 20 nA is drawn below from the curves bench (`make
-curves`, schematic, .ac of pixel and amplifier with the bank loading AOUT). Its upper -3 dB frequency is
-355 kHz at tt, 178 kHz at ss_cold and 398 kHz at ff_hot, below the plan's 400 to 600 kHz; the channel's
-phase and rejection rows are met with it, and the tracking window's settling at ss_cold is not yet
-shown on its own.
+(1) The offset row's bench (benches/trim.py, signoff/slow/trim.toml) takes ~25 CPU-min a sample
+and is not in CI. Its last figures, without mismatch at tt, were 0.108 mV released after the search
+and 0.069 mV before it; two mismatch samples gave 1.01 and 1.35 mV, before VT became VDD / 2 and
+before the repairs of the review of the channel as built.
+(2) After this run the calibration bench took its bank maps in the channel's analog part (MUTE
+closed) in place of a copy of a bank deck: `signoff sim signoff/aroquad.toml calib --corner
+tt,ss_cold,ff_hot` then gave 0.606, 0.577 and 0.670 LSB, with comparator noise 69, 53 and 87 uV and
+a trim step of 1.159, 1.152 and 1.068 mV (I and Q differ by up to 12 % in one-share maps).
+
+The comparator's offset over ten mismatch samples (sigma 0.696 mV against its 0.5 mV budget), the
+crossing corners and the other open items stand in signoff/pending. The plan's review and what
+covers each finding are in doc/design_review.rst, and each design failure met so far is noted in
+doc/failures.rst. doc/crossings.rst holds the crossings run of commit c857b5b.
+
+The front end's response per % of modulation at 20 nA below was drawn by `make curves` before the
+repairs of the review (transmission-gate select, wire loads) and has not been redrawn since.
 
 ![front-end response](doc/img/front_end_ac.png)
 
 ## 4. Run time
 
-One whole-channel run of 60 periods at tt (`make channel`: four stimulus runs in parallel, the .ac
-reference and the switch deck) took 2357 s of CPU and 12.8 min of wall time on this machine's 8 cores,
-with other work sharing them (`/usr/bin/time signoff sim signoff/aroquad.toml channel --corner tt`). The
-whole CI run (`.ci/run`, then `make test`) took 64 min of wall time on a clean clone of commit
-1d99dfe, with nothing else running; the spec group of signoff/aroquad.toml alone took 3788 s.
+The CI run of commit add21e3 (`.ci/run` on a clean clone, nothing else running) took 72 min of
+wall time and 536 CPU-min on 8 cores; the spec group of signoff/aroquad.toml took 4262 s. The most
+memory in use on the machine during it was 9.5 GB of 24 GB. The CPU of its ngspice runs by bench is
+given in the following table, read from /proc every 3 s from 13 minutes into the run, so the runs
+that had ended by then are missing (the four of rejection sample 2, about 24 CPU-min) and runs of
+under 3 s are not counted.
 
-`make crossings` took 71.1 CPU-min and about 64 min of wall time (two simulations at once), 30 min
-of it the start-up run at slow_cold_high that signoff stopped unfinished (doc/failures.rst).
+| bench | runs | CPU | largest process |
+|---|---|---|---|
+| rejection (10 samples, 20 periods) | 36 of 40 | 230 CPU-min | 0.51 GB |
+| channel (3 corners, 60 periods, .ac, maps, switches) | 20 | 209 CPU-min | 0.52 GB |
+| calib (3 corners) | 12 | 49 CPU-min | 1.8 GB |
+| comparator (3 corners) | 3 | 27 CPU-min | 2.4 GB |
+| phases | 3 | 6.5 CPU-min | 0.43 GB |
+| vt_loop, power, frontend and the rest | | under 3 CPU-min each | 0.5 GB |
+
+One 60-period channel run costs about 16 CPU-min at tt; `make channel` (the channel bench at tt)
+took 17.8 min of wall time and 71 CPU-min. Scratch runs of a 4-period copy of run A showed where the
+cost lies: 74 s of CPU alone, 42 s without the two trim DACs and 30 s with kit buffers in place of the
+interlocked non-overlap stage (doc/failures.rst). In the CI run the channel bench's short runs (the
+.ac, maps and switches) waited behind every rejection run; they now take the channel runs' weight.
+
+`make crossings` took 192.1 CPU-min and 31 min of wall time at commit c857b5b (seven crossings side
+by side).
 
 ## 5. Repository
 
