@@ -159,12 +159,13 @@ print noise_uv drain_ua
 # Bank
 # ------------------------------------------------------------------------------------------------
 # Each integrator is read before its share and after it (the channel bench's map instants), from two
-# held start values. A steady state takes a reading's error 1 / (1 - s) ~ 37 times over. Runs with
-# a 1 ns step left up to 0.1 mV between identical integrators after one share
-# at tt and took a minute each; with a 100 ns largest step (as benches/trim.py) they agree within
-# 12 uV at tt and take 10 s. At ss_cold identical integrators still differ by up to 0.1 mV after
-# one share, so the I and Q steps differ by 7 % there; reltol 1e-5 and 1e-6 gave the same
-# readings as each other. Single-bit and HALF runs scattered the steady state by up to 5 mV, so one
+# held start values. A steady state takes a reading's error 1 / (1 - s) ~ 37 times over. On the
+# earlier bank deck (no amplifier) runs with a 1 ns step left up to 0.1 mV between identical
+# integrators after one share at tt and took a minute each; with a 100 ns largest step (as
+# benches/trim.py) they agreed within 12 uV at tt and took 10 s. At ss_cold identical integrators
+# still differed by up to 0.1 mV after one share, so the I and Q steps differed by 7 % there;
+# reltol 1e-5 and 1e-6 gave the same readings as each other. In the channel's analog part the
+# I and Q steps read 1.159 and 1.298 mV at tt (12 %), not yet separated from that error. Single-bit and HALF runs scattered the steady state by up to 5 mV, so one
 # unit (0.5 mV) can't be resolved by one-share maps: the bits and HALF are taken as drawn.
 READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
 RUN = 16.55e-6

@@ -137,9 +137,10 @@ AC_NAMES = ["ph1", "ph2", "ph3", "mag1", "out_imbalance_na"] + [f"h{part}{k}" fo
 # One-period maps of the bank in the channel's analog part, for the model
 # ------------------------------------------------------------------------------------------------
 # Each integrator is read before its first share and after two more: a = 1 - s from two runs whose
-# starts lie 0.3 V apart. MUTE is closed, as in calibration, so that AOUT sits at VREF; the step a
-# is set by the capacitors and switches and not by AOUT's level. At a 100 ns largest step and
-# reltol 1e-4 two identical integrators agree within ~12 uV after a share at tt (calibration bench).
+# starts lie 0.3 V apart. MUTE is closed, as in calibration, so that AOUT sits at VREF; the maps
+# have not been taken with MUTE open. At a 100 ns largest step and reltol 1e-4 the four steps read
+# 0.02666 to 0.02677 at tt, against 0.026797 to 0.026799 at reltol 1e-6 (steps bench): ~0.4 % of
+# numerical spread in a, ~0.015 dB in the model's 60-period 1f.
 MAP_READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
 MAP_SHARES = 2
 MAP_STARTS = (0.35, 0.65)
