@@ -83,9 +83,36 @@ after six bits of Q              half falls and selq = 0; one cycle later mute f
 The search runs on the code c: a trial bit is set, and a majority of cmp = 0 (A not above B with half a
 step taken off by HALF) keeps it. This stops at -1/2 < V_A - V_B <= +1/2 step, the nearest code.
 
-Tests (``signoff sim signoff/aroquad.toml logic --corner tt``, benches/logic.sh, 18 s):
+Tests (``signoff sim signoff/aroquad.toml logic --corner tt``, benches/logic.sh, 19 s):
 tests/logic/tb_cal_sequencer.sv runs the product parameters against a behavioural pair (tau 41
 periods, comparator offset and seeded noise of 0.2 LSB), offsets -34 to +34 LSB in both orders, the load
 path, the order of the outputs, and a reset in the middle of a strobe; tests/logic/tb_reset.sv checks
 for unknown outputs with N_START = N_SETTLE = 1 period, so that its run covers the whole search and
 the end of the load path's wait.
+
+tests/logic/tb_sar_cases.sv holds the sequencer to the choices of aroquad/sar.py (class Search, the
+search that the transistor trim bench runs) for the same decisions. benches/logic.sh first writes a
+case file into its run folder with ``python3 -m aroquad.sar_cases`` (aroquad/sar_cases.py): 448
+cases, each a sequence of 36 comparator decisions (six bits of three strobes for I, then for Q) with
+the trials and the codes that Search takes for them. 256 cases come from comparators that read 'A
+above B' at every trial above a trip code: every I trip code 0 .. 63 with a Q trip code I ^ m for m =
+63, 1, 21 and 42, so that every code is chosen by both pairs and every unequal (I, Q) also comes as
+(Q, I). 192 repeat the trips of m = 63 with one strobe of every bit reading the other way, at each of
+the three positions; over the trip codes the lone strobe reads 'above' and 'not above' at every
+position, which covers all eight inputs of the majority. A trip comparator is a pair seen with HALF:
+'above' at every trial above 37 is a pair whose null lies in [36.5, 37.5), and the search gives 37.
+The bench runs each case as a calibration from reset (N_SETTLE = N_START = 1 period: a wait of zero
+would wrap the sequencer's counter, which loads 4 N - 1 cycles) and feeds the case's decisions in order,
+one a strobe, 190 ns after cmp_clk rises, cmp unknown before. It counts a failure for a code after done
+that differs from the file's (printed with the case's line, its decisions and both codes), a trial or
+the other pair's code at a connection that differs (32 for Q during the I search, I's chosen code
+during Q), a strobe of the wrong pair, other than three strobes a connection or 36 a case, and an
+unknown output. A case file that is missing, not named or off its format in any line (each parsed line
+is written back and compared) counts as a failure and no case runs; one short of that cover counts a
+failure for each gap.
+Run on the branch's RTL: 448 cases, 0 failures. The planted fault sequencer_majority_or
+(tests/faults/sequencer_majority_or.patch: one & of the majority typed as |) gives 1916 failures in
+this bench (128 cases) and 39 in tb_cal_sequencer's runs with one decision in three inverted.
+tests/test_sar_cases.py checks the generator by hand (a trip at 37 gives trials 32 48 40 36 38 37
+and code 37, with and without a lone dissent), its cover, and the bench on a missing, empty and
+garbled file.
