@@ -64,15 +64,15 @@ channel: venv rtl
 	signoff sim signoff/aroquad.toml channel --corner tt
 
 # ------------------------------------------------------------------------------------------------
-# Longer runs, recorded outside CI
+# Single runs while designing, and longer runs recorded outside CI
 # ------------------------------------------------------------------------------------------------
-# Trim search without mismatch at one corner (CORNER=tt by default); about 25 CPU-min
+# Trim search without mismatch at one corner (CORNER=tt by default); CI runs it on ten samples
 CORNER ?= tt
-trim: venv rtl
-	signoff sim signoff/slow/trim.toml trim --corner $(CORNER) --samples 0
+trim: venv
+	signoff sim signoff/aroquad.toml trim --corner $(CORNER) --samples 0
 
 # The trim's step and span alone (maps at codes 32, 0 and 63, no search); a few CPU-min
-trim-reach: venv rtl
+trim-reach: venv
 	signoff sim signoff/slow/trim.toml trim_reach --corner $(CORNER) --samples 0
 
 # The comparator's offset over ten mismatch samples at tt (row cmp_offset); ~100 CPU-min

@@ -43,6 +43,16 @@ class Map:
             raise SearchError(f"slope {slope:.6f} of the one-period map is not that of a settling integrator")
         return cls(slope, end_a - slope * start_a)
 
+    @classmethod
+    def from_slope(cls, slope, start, end):
+        """The map through one one-period run, its slope known from two others at another code: the
+        trim moves charge, not capacitance, so every code has the slope of code 32."""
+        if not all(math.isfinite(value) for value in (slope, start, end)):
+            raise SearchError("a one-period run gave no finite voltage")
+        if not 0 < slope < 1:
+            raise SearchError(f"slope {slope:.6f} of the one-period map is not that of a settling integrator")
+        return cls(slope, end - slope * start)
+
     @property
     def steady(self):
         return self.offset / (1 - self.slope)
@@ -119,6 +129,37 @@ def search(maps_at, decide, start, bits=BITS, wait=WAIT):
 
 
 # ------------------------------------------------------------------------------------------------
+# Decisions from maps
+# ------------------------------------------------------------------------------------------------
+
+def interpolate(values, code):
+    """A value at code, straight between the two nearest codes mapped either side of it (values:
+    {code: value}); a mapped code gives its own value."""
+    if len(values) < 2 or not all(math.isfinite(value) for value in values.values()):
+        raise SearchError("at least two finite mapped codes are needed")
+    if code in values:
+        return values[code]
+    below = [c for c in values if c < code]
+    above = [c for c in values if c > code]
+    if not below or not above:
+        raise SearchError(f"code {code} lies outside the mapped codes {sorted(values)}")
+    low, high = max(below), min(above)
+    return values[low] + (values[high] - values[low]) * (code - low) / (high - low)
+
+
+def map_decision(difference, margin):
+    """The comparator's decision 'A above B' where the predicted V_A - V_B clears the margin either
+    way; None where only the comparator can tell."""
+    if not math.isfinite(difference) or not math.isfinite(margin) or margin <= 0:
+        raise SearchError(f"no decision from {difference} against a margin of {margin}")
+    if difference >= margin:
+        return True
+    if difference <= -margin:
+        return False
+    return None
+
+
+# ------------------------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------------------------
 
@@ -138,6 +179,16 @@ def worst(values):
     if not values or not all(math.isfinite(value) for value in values):
         raise SearchError("no finite values to take the worst of")
     return max(abs(value) for value in values)
+
+
+def release_shift(released, muted):
+    """What releasing MUTE moves in each pair's difference at one code: released - muted, pair by pair."""
+    released, muted = list(released), list(muted)
+    if not released or len(released) != len(muted):
+        raise SearchError("released and muted differences must be given for the same pairs")
+    if not all(math.isfinite(value) for value in released + muted):
+        raise SearchError("a pair difference is not finite")
+    return [r - m for r, m in zip(released, muted)]
 
 
 def reach(differences, zero=32, bits=BITS):

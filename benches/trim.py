@@ -1,30 +1,32 @@
 # ================================================================================================
-# trim.py -- power-up trim search on the muted channel
+# trim.py -- power-up trim search on the channel's analog part
 # ================================================================================================
 """Command bench of the calibration search at the corner and mismatch sample that signoff hands it.
 
-The search runs on the muted channel (AOUT held at VREF), as the sequencer runs it; the light is
-20 nA unmodulated, and the phase counter runs in co-simulation. For each SAR step the one-period map V' = s V + b of every integrator comes from two
-one-period runs from two held starting states; the state after the 256-period wait is predicted from
-it, one more period from the prediction checks it, and three strobes of the transistor comparator
-decide the bit. The I and Q searches run side by side: the two pairs share only the comparator, and
-each strobes in a slot of its own. Codes, HALF and the comparator's controls come from the bench
-through kit buffers, as the sequencer would drive them.
+The search runs as the sequencer runs it: the I pair with Q at code 32 and HALF high, then the Q pair
+with I at its chosen code, six bits each, three strobes a bit, on the muted channel (AOUT held at
+VREF) with 20 nA of unmodulated light. Every run is the channel's analog part with the bench's slots
+driving the non-overlap stage (benches/bank_fixture.sp), and the codes, HALF, MUTE and the
+comparator's controls driven through kit buffers; every run has the same devices in the same order,
+so that with one header and one seed all draw one mismatch.
 
-The offsets that the bench reports come from the released channel: once the codes are chosen, one
-run opens MUTE at the end of the preset slot, lets the amplifier settle for a period with the light
-unmodulated, and takes the same two one-period maps at the chosen codes and at code 32. Muted, Cf is
-shorted and a clock-synchronous error at the summing node, COL or VREF does not reach AOUT; released,
-it does with the amplifier's gain of ~32, and the search can't null it. Both figures are printed.
+Over one period an integrator obeys V' = s V + b. The first run holds every integrator at two
+starts at code 32 (s and b), then maps the I pair at codes 0 and 63 from one start each (the trim
+moves charge, not capacitance, so s holds at every code). The steady pair difference at a trial code
+is taken straight between the mapped codes. A bit is decided from the maps where that difference
+clears MARGIN; otherwise one run holds the pair where the 256-period wait would leave it, lets it go
+in its strobe slot and strobes the transistor comparator three times. The Q pair is mapped at 32, 0
+and 63 with I at its chosen code, and searched likewise.
 
-The Icarus run inside d_cosim can't be reset, so every run is an ngspice process of its own; with
-one header and one seed they all draw the same mismatch. The search runs one process at a time;
-code 32 and the codes that give the trim's step and span run beside it.
+The offsets that the rows take come from the released channel: one run maps every integrator muted at
+the chosen codes, opens MUTE at a clock edge with the light unmodulated, and maps them released at the
+chosen codes and at code 32, HALF low. Muted, Cf is shorted and a clock-synchronous error at the
+summing node, COL or VREF does not reach AOUT; released it does, with the amplifier's gain of ~32,
+and the search can't null it. Both are printed.
 """
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,27 +36,29 @@ from aroquad import runs, sar  # noqa: E402
 from aroquad.measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
-# Timing
+# Timing (benches/bank_fixture.sp: slot k of period p from 0.2 + 10 p + 2.5 k us)
 # ------------------------------------------------------------------------------------------------
 PERIOD = 10e-6               # modulation period, four slots
-SLOT = PERIOD / 4            # one 400 kHz clock period
-FIRST_EDGE = 1.0e-6          # first rising clock edge
-RELEASE = FIRST_EDGE + 1.5 * SLOT          # RST_N released mid-slot; MUTE stays high
-SLOT0 = FIRST_EDGE + 3 * SLOT              # slot 0 of period 0 follows the preset slot
+SLOT = PERIOD / 4
+SLOT0 = 0.2e-6               # slot 0 of period 0
 EDGE = 2e-9                  # bench control edges
 STEP = 100e-9                # print step, also the largest time step
 
 # Integrator k tracks in slot k and shares in slot k + 2. Its state is the voltage it holds before
 # its share; the bench forces it through a closed switch until the middle of its track slot.
-# Released in period 0, integrator 90 read 0.15 mV away from the same map a few periods later, as
-# AOUT still settles from the preset slot: every run holds all four through period 0.
-FIRST = 1
 NODES = ("v0", "v90", "v180", "v270")
 PAIRS = {"i": (0, 2), "q": (1, 3)}
-SIGN = (+1, +1, -1, -1)      # a larger code raises A (0, 90) and lowers B (180, 270)
+# A pair's code changes in a slot where neither member shares (I shares in slots 2 and 0, Q in 3 and
+# 1), half a slot before the first share of the block that it serves.
+CODE_SLOT = {"i": 1.5, "q": 2.5}
+# The first period is held: its share would follow a track of AOUT from the operating point.
+FIRST = 1
 
-# Strobes: three in one slot, I in slot 1 and Q in slot 2, where neither member of the pair shares.
+# Strobes: three in one slot, I in slot 1 and Q in slot 2, where neither member of the pair shares,
+# in period 0: a strobe run shares nothing, and the held pair is let go LET_GO into the slot.
 STROBE_SLOT = {"i": 1, "q": 2}
+STROBE_PERIOD = 0
+LET_GO = 0.05e-6
 STROBE_START = 0.15e-6       # first strobe after the slot edge
 STROBE_EVERY = 0.75e-6
 CONNECT_TO_CLOCK = 0.15e-6   # CMPEN high to CMPCLK high: the pair settles onto the comparator inputs
@@ -62,28 +66,51 @@ CLOCK_LENGTH = 0.5e-6        # CMPCLK high
 DECIDED = 0.6e-6             # CMPEN high to reading CMPOUT, just before CMPCLK falls
 CONNECT_LENGTH = 0.7e-6      # CMPEN high; CMPCLK falls first, so the pair leaves a decided latch
 FINE = 1e-9                  # largest step through each decision
-FINE_SPAN = 0.45e-6
+FINE_SPAN = 0.25e-6          # from CMPCLK high: the latch decides within 120 ns at ss_cold (row cmp_delay)
 # A comparator still undecided when CMPCLK falls leaves OUT as it was, and that stale level reads
 # as a decision. At ss_cold with 0.25 us of CMPCLK, OUT kept its start level through three I strobes
 # at -18 mV and crossed 229 ns after the clock rose on a Q strobe, so the clock stays high 0.5 us.
 
 # Search
 CODE_ZERO = 32               # zero trim
-SPREAD = 20e-3               # the two held starts lie this far either side of the expected state
-STEP_GUESS = 1e-3            # pair shift a code, only to centre the held starts
-VREF_GUESS = 0.5
+TOP = (1 << sar.BITS) - 1
+MAPPED = (0, CODE_ZERO, TOP)  # codes mapped for each pair before its search
+SPREAD = 20e-3               # the two held starts of the first block lie this far either side
+VREF_GUESS = 0.5             # where the integrators are held before anything is known
+STEP_GUESS = 1.1e-3          # pair shift a code, only to centre the held starts
+# A bit is decided from the maps only where the predicted V_A - V_B clears the comparator's offset
+# by five sigma (sigma 0.696 mV over ten samples, row cmp_offset: 3.5 mV), its noise (an estimate in
+# the calibration bench, tens of uV) and the error of the prediction: a steady state from one-share
+# maps at reltol 1e-5 (~1 uV a share, times 1 / (1 - s) ~ 37) and the straight line between mapped
+# codes (a step's mismatch, ~0.1 mV).
+MARGIN = 4e-3
+
+# Tolerance. A steady state takes a share's numerical error 1 / (1 - s) ~ 37 times over. At reltol
+# 1e-4 the first run's four slopes read 0.97150 to 0.97469 at tt without mismatch, ~50 uV of error a
+# share (0.5 V times reltol), mV in a steady state; at 1e-5 they read 0.973178 to 0.973208 and every
+# reading agreed with 1e-6 within 1 uV (scratch runs of the first run's deck, tt: 41, 88 and 191 CPU-s).
+# Maps and released offsets run at 1e-5. A strobe run shares nothing: its figures are the comparator's
+# decisions on a state that the bench sets, so it runs at 1e-4.
+MAP_RELTOL = 1e-5
+STROBE_RELTOL = 1e-4
+
+
+END = 1e-3                   # a hold that lasts past any run's stop
 
 
 def own_slot(k, period):
-    """Mid-point of integrator k's track slot in a period: it is released there."""
+    """Middle of integrator k's track slot in a period: it is released there."""
     return SLOT0 + period * PERIOD + (k + 0.5) * SLOT
 
 
 def after_share(k, period):
-    """0.1 us after the first share of integrator k that follows its release in period: it holds
-    from there to its next share."""
+    """0.1 us after the first share of integrator k that follows its release in period."""
     share = (k + 2) % 4
     return SLOT0 + (period if share > k else period + 1) * PERIOD + (share + 1) * SLOT + 0.1e-6
+
+
+def code_time(pair, period):
+    return SLOT0 + period * PERIOD + CODE_SLOT[pair] * SLOT
 
 
 # ------------------------------------------------------------------------------------------------
@@ -101,30 +128,44 @@ def pwl(points):
 
 
 class Plan:
-    """What one run does: the code program, the held states of the integrators, the strobes and the
-    values read. Every run has the same devices in the same order, so that all draw one mismatch."""
+    """What one run does: the codes, HALF and MUTE, the held states of the integrators, the strobes and
+    the values read. Every run has the same devices in the same order, so that all draw one mismatch."""
 
-    def __init__(self, vdd):
-        self.vdd = vdd
-        self.codes = []          # (time, ti, tq, half)
+    def __init__(self, vdd, codes, half, reltol=MAP_RELTOL):
+        self.vdd, self.reltol = vdd, reltol
+        self.codes = {pair: [(0.0, codes[n])] for n, pair in enumerate(PAIRS)}
+        self.halves = [(0.0, bool(half))]
+        self.mutes = [(0.0, True)]
         self.holds = [[] for _ in NODES]   # per node: (on, off, value)
         self.strobes = []        # (time, pair)
         self.reads = []          # (name, expression, time)
         self.averages = []       # (name, expression, start, stop)
         self.stop = 0.0
-        self.mute_fall = None    # MUTE opens here; None keeps it closed throughout
+        for value in codes:
+            self._check(value)
 
-    def code(self, time, ti, tq, half):
-        for value in (ti, tq):
-            if not 0 <= value < 1 << sar.BITS:
-                raise sar.SearchError(f"code {value} out of range")
-        self.codes.append((time, ti, tq, bool(half)))
+    @staticmethod
+    def _check(value):
+        if not 0 <= value <= TOP:
+            raise sar.SearchError(f"code {value} out of range")
+
+    def code(self, pair, period, value):
+        """Pair's code from half a slot before the block of shares that starts in period."""
+        self._check(value)
+        self.codes[pair].append((code_time(pair, period), value))
+
+    def half(self, time, level):
+        self.halves.append((time, bool(level)))
+
+    def release(self, time):
+        """MUTE opens at time."""
+        self.mutes.append((time, False))
 
     def hold(self, k, on, off, value):
         self.holds[k].append((on, off, value))
 
     def read(self, name, k, time):
-        self.reads.append((name, f"v(xch.{NODES[k]})", time))
+        self.reads.append((name, f"v({NODES[k]})", time))
         self.stop = max(self.stop, time + 0.1e-6)
 
     def average(self, name, expression, start, stop):
@@ -140,14 +181,15 @@ class Plan:
         self.stop = max(self.stop, time + sar.VOTES * STROBE_EVERY)
 
     # control waveforms
-    def _bit(self, pick):
-        return pwl([(time, self.vdd if pick(ti, tq, half) else 0.0) for time, ti, tq, half in self.codes])
+    def _level(self, changes, on=True):
+        return pwl([(time, self.vdd if bool(value) == on else 0.0) for time, value in changes])
 
-    def _strobe_wave(self, rise, length, pair=None, fine=False):
+    def _bit(self, pair, bit):
+        return pwl([(time, self.vdd if value >> bit & 1 else 0.0) for time, value in self.codes[pair]])
+
+    def _strobe_wave(self, rise, length, fine=False):
         text = ["0 0"]
-        for start, which in self.strobes:
-            if pair is not None and which != pair:
-                continue
+        for start, _ in self.strobes:
             up, down = start + rise, start + rise + length
             text.append(f"{up:.9g} 0 {up + EDGE:.9g} {self.vdd:.6g}")
             if fine:
@@ -160,14 +202,16 @@ class Plan:
     def _selq(self):
         points = [(0.0, 0.0)]
         for start, pair in self.strobes:
-            level = self.vdd if pair == "q" else 0.0
-            points.append((start - 0.1e-6, level))
+            points.append((start - 0.1e-6, self.vdd if pair == "q" else 0.0))
         return pwl(points)
 
     def _hold_waves(self, k):
         """Value and switch control of integrator k's hold: the value moves only while the switch is open."""
-        spans = self.holds[k]
-        values, switch = [(0.0, spans[0][2])], [(0.0, 1.0)] if spans and spans[0][0] <= 0 else [(0.0, 0.0)]
+        spans = sorted(self.holds[k])
+        if not spans:
+            raise sar.SearchError(f"integrator {k} is never held")
+        values = [(0.0, spans[0][2])]
+        switch = [(0.0, 1.0 if spans[0][0] <= 0 else 0.0)]
         for on, off, value in spans:
             if on > 0:
                 values.append((on - 0.1e-6, value))
@@ -177,12 +221,10 @@ class Plan:
 
     def deck(self, env, title):
         vdd = self.vdd
-        bits = []
-        for bit in range(sar.BITS - 1, -1, -1):
-            bits.append((f"ti{bit}", self._bit(lambda ti, tq, half, b=bit: ti >> b & 1)))
-        for bit in range(sar.BITS - 1, -1, -1):
-            bits.append((f"tq{bit}", self._bit(lambda ti, tq, half, b=bit: tq >> b & 1)))
-        bits.append(("half", self._bit(lambda ti, tq, half: half)))
+        bits = [(f"ti{bit}", self._bit("i", bit)) for bit in range(sar.BITS - 1, -1, -1)]
+        bits += [(f"tq{bit}", self._bit("q", bit)) for bit in range(sar.BITS - 1, -1, -1)]
+        bits.append(("half", self._level(self.halves)))
+        bits.append(("mute", self._level(self.mutes)))
         bits.append(("selq", self._selq()))
         bits.append(("cmpen", self._strobe_wave(0.0, CONNECT_LENGTH)))
         bits.append(("cmpclk", self._strobe_wave(CONNECT_TO_CLOCK, CLOCK_LENGTH, fine=True)))
@@ -192,24 +234,20 @@ class Plan:
         for k, node in enumerate(NODES):
             value, switch = self._hold_waves(k)
             holds.append(f"VH{k}     hv{k} 0 {value}\nVS{k}     hs{k} 0 {switch}\n"
-                         f"SH{k}     hv{k} xch.{node} hs{k} 0 trim_hold")
+                         f"SH{k}     hv{k} {node} hs{k} 0 trim_hold")
         reads = "\n".join([f"meas tran {name} find {expression} at={time:.9g}" for name, expression, time in self.reads] +
                           # an average prints its span after the value, so it is printed again alone
                           [f"meas tran {name}_span avg {expression} from={start:.9g} to={stop:.9g}\n"
                            f"let {name} = {name}_span\nprint {name}"
                            for name, expression, start, stop in self.averages])
-        if self.mute_fall is None:
-            mute = "XMUTE   vdd 0 0 vdd vdd mute sky130_fd_sc_hd__buf_2"
-        else:
-            mute = (f"VMUTE   mute_s 0 PWL(0 {vdd:.6g} {self.mute_fall:.9g} {vdd:.6g} {self.mute_fall + EDGE:.9g} 0)\n"
-                    f"RMUTE   mute_s mute_a 1k\nXMUTE   mute_a 0 0 vdd vdd mute sky130_fd_sc_hd__buf_2")
         code_ports = " ".join(f"ti{b}" for b in range(sar.BITS - 1, -1, -1)) + " " + \
             " ".join(f"tq{b}" for b in range(sar.BITS - 1, -1, -1))
-        probes = " ".join(f"v(xch.{node})" for node in NODES)
+        phases = ("p1_0 p1_1 p1_2 p1_3 p1e_0 p1e_1 p1e_2 p1e_3 p2_0 p2_1 p2_2 p2_3")
         return f"""aroquad trim run {title}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
-{runs.channel_text()}
+{runs.channel_analog_include()}
+.include "{ROOT / 'benches/bank_fixture.sp'}"
 
 * supplies and bias current
 VDD     vdd 0 {{vdd}}
@@ -220,50 +258,40 @@ RBIAS   vdd ibias 100meg
 XPD     0 pd sky130_fd_pr__model__parasitic__diode_pd2nw area=343 perim=74
 IPH     pd 0 DC 20n
 
-* bench clock through 1 kOhm with 2 ns edges
-VCLK    clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE} 2n 2n {SLOT / 2 - 2e-9} {SLOT})
-RCLK    clk_src clk_in 1k
+* slots into the non-overlap stage, as the phase counter gives them
+Xslots  {phases} vdd 0 bank_slots
 
-* reset released mid-slot; MUTE high, or opened once through 1 kOhm and a kit buffer
-VRST    rst_src 0 PWL(0 0 {RELEASE} 0 {RELEASE + 2e-9} {{vdd}})
-XRST    rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-{mute}
-
-* codes, HALF and the comparator controls: source, 1 kOhm, kit buffer
+* codes, HALF, MUTE and the comparator controls: source, 1 kOhm, kit buffer
 {controls}
 
-Xch     pd clk_in rst_n ibias mute selq cmpen cmpclk half {code_ports} cmpout vdd 0 channel
+Xana    pd ibias mute selq cmpen cmpclk half {code_ports}
++       {phases} v0 v90 v180 v270 cmpout vdd 0 channel_analog
 Ccmp    cmpout 0 5f
 
-* Integrator holds: the bench's start values, as .ic would give them were it not for the preset
-* slot, which ties every integrator to AOUT. Open, a hold leaves 1e15 Ohm on its node.
+* Integrator holds: the bench's start values. Open, a hold leaves 1e15 Ohm on its node.
 .model trim_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
 {chr(10).join(holds)}
 
+* reltol: see MAP_RELTOL in benches/trim.py
+.options reltol={self.reltol:g} vntol=1e-8 klu
+
 .control
 set num_threads=1
-* Default reltol (1e-3) left 0.3 mV of error in a one-period step, and the steady state takes it
-* 1 / (1 - s) ~ 37 times over; at 1e-4 two identical integrators agree within 5 uV.
-option reltol=1e-4 vntol=1e-8
-save {probes} v(cmpout) v(xch.p1e_0) v(xch.xana.vref) v(xch.xana.aout)
+save {" ".join(f"v({node})" for node in NODES)} v(cmpout) v(p1e_0) v(mute) v(xana.vref) v(xana.aout)
 tran {STEP} {self.stop:.9g}
-meas tran vref find v(xch.xana.vref) at={FIRST_EDGE}
-meas tran sampled when v(xch.p1e_0)={vdd / 2} fall=last
+meas tran sampled when v(p1e_0)={vdd / 2} fall=last
 {reads}
 .endc
 .end
 """
 
     def names(self):
-        return ["vref", "sampled"] + [name for name, _, _ in self.reads] + [name for name, _, _, _ in self.averages]
+        return ["sampled"] + [name for name, _, _ in self.reads] + [name for name, _, _, _ in self.averages]
 
 
-def run(env, plan, name):
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    runs.link_logic(folder)
-    values = runs.run(plan.deck(env, name), folder, plan.names())
-    # The schedule assumes demodulator 0 samples at the end of slot 0.
+def run(env, plan, name, weight):
+    values = runs.run(plan.deck(env, name), Path(env["SIGNOFF_DIR"]) / name, plan.names(), weight)
+    # The schedule assumes that demodulator 0 samples at the end of slot 0.
     late = (values["sampled"] - SLOT0 - SLOT) % PERIOD
     if min(late, PERIOD - late) > 0.2e-6:
         raise runs.RunError(f"{name}: demodulator 0 samples {1e6 * late:.2f} us away from the end of slot 0")
@@ -271,77 +299,198 @@ def run(env, plan, name):
 
 
 # ------------------------------------------------------------------------------------------------
-# Runs
+# Maps
 # ------------------------------------------------------------------------------------------------
 
-def map_plan(vdd, blocks, released=False):
-    """Two one-period runs for each (ti, tq, half, centre): every integrator held at centre - SPREAD
-    and released for one period, then held at centre + SPREAD and released for one more. Block j
-    releases in periods 3j + 1 and 3j + 2; its code is set in slot 2 of the held period before.
-    released: MUTE opens at the clock edge that ends slot 0 of period 0, as the sequencer opens it
-    at a clock edge, and AOUT's average over each period is read (aout_N).
-    MUTE opened at the end of the preset slot instead, while the bench's holds still reached AOUT
-    through the track and share switches, released the summing node 17 mV below its free level,
-    and AOUT stepped by 33 times that, to 0.98 V (tt, scratch run)."""
-    plan = Plan(vdd)
-    if released:
-        plan.mute_fall = SLOT0 + SLOT
-        for period in range(3 * len(blocks)):
-            start = SLOT0 + period * PERIOD
-            plan.average(f"aout_{period}", "v(xch.xana.aout)", start, start + PERIOD)
-    last_read = [None] * len(NODES)
-    for j, (ti, tq, half, centre) in enumerate(blocks):
-        plan.code(0.0 if j == 0 else SLOT0 + 3 * j * PERIOD + 2.75 * SLOT, ti, tq, half)
-        for m, sign in enumerate((-1, +1)):
-            first = FIRST + 3 * j + m
-            for k in range(len(NODES)):
-                on = 0.0 if last_read[k] is None else last_read[k] + 0.1e-6
-                plan.hold(k, on, own_slot(k, first), centre[k] + sign * SPREAD)
-                last_read[k] = after_share(k, first)
-                plan.read(f"m{2 * j + m}_{k}", k, last_read[k])
+class Shares:
+    """Shares of integrators from held starts in one run: each (name, k, period, start) is held at
+    start until the middle of its track slot in period and read after its share."""
+
+    def __init__(self, plan):
+        self.plan, self.last = plan, [None] * len(NODES)
+
+    def add(self, name, k, period, start):
+        on = 0.0 if self.last[k] is None else self.last[k] + 0.1e-6
+        self.plan.hold(k, on, own_slot(k, period), start)
+        self.last[k] = after_share(k, period)
+        self.plan.read(name, k, self.last[k])
+
+    def hold_to_end(self, k, value):
+        """Integrator k held from its last reading to the run's end."""
+        self.plan.hold(k, self.last[k] + 0.1e-6, END, value)
+
+
+def centres(differences, common=VREF_GUESS):
+    """Held starts for the four integrators from each pair's expected V_A - V_B."""
+    centre = [common] * len(NODES)
+    for pair, (a, b) in PAIRS.items():
+        centre[a] = common + differences[pair] / 2
+        centre[b] = common - differences[pair] / 2
+    return centre
+
+
+def guess_difference(code, half=True):
+    return STEP_GUESS * (code - CODE_ZERO - (0.5 if half else 0))
+
+
+def first_plan(vdd, pair_codes):
+    """Code 32 on both pairs, HALF high, two held starts for every integrator (periods FIRST and
+    FIRST + 1); then pair_codes = {pair: [codes]} one start each, a period a code. A pair without
+    codes stays at 32."""
+    plan = Plan(vdd, (CODE_ZERO, CODE_ZERO), True)
+    shares = Shares(plan)
+    start = centres({pair: guess_difference(CODE_ZERO) for pair in PAIRS})
+    for m, sign in enumerate((-1, +1)):
+        for k in range(len(NODES)):
+            shares.add(f"s{m}_{k}", k, FIRST + m, start[k] + sign * SPREAD)
+    count = max(len(codes) for codes in pair_codes.values())
+    for n in range(count):
+        period = FIRST + 2 + n
+        for pair, codes in pair_codes.items():
+            if n < len(codes):
+                plan.code(pair, period, codes[n])
+                centre = centres({p: guess_difference(codes[n]) for p in PAIRS})
+                for k in PAIRS[pair]:
+                    shares.add(f"c{n}_{k}", k, period, centre[k])
+    for k in range(len(NODES)):
+        shares.hold_to_end(k, start[k])
     return plan
 
 
-def read_maps(values, blocks):
-    """Maps of the four integrators for each block of map_plan."""
-    found = []
-    for j, (_, _, _, centre) in enumerate(blocks):
-        maps = []
-        for k in range(len(NODES)):
-            low, high = centre[k] - SPREAD, centre[k] + SPREAD
-            maps.append(sar.Map.from_runs(low, values[f"m{2 * j}_{k}"], high, values[f"m{2 * j + 1}_{k}"]))
-        found.append(maps)
-    return found
-
-
-def maps_run(env, blocks, name, released=False):
-    return read_maps(run(env, map_plan(float(env["SIGNOFF_VDD"]), blocks, released), name), blocks)
-
-
-def released_run(env, blocks, name):
-    """Maps with MUTE open, and AOUT's largest move between the averages of consecutive periods
-    after the first (the amplifier settling from its release)."""
-    plan = map_plan(float(env["SIGNOFF_VDD"]), blocks, released=True)
-    values = run(env, plan, name)
-    levels = [values[f"aout_{period}"] for period in range(3 * len(blocks))]
-    drift = max(abs(b - a) for a, b in zip(levels[1:], levels[2:]))
-    return read_maps(values, blocks), levels, drift
-
-
-def strobe_plan(vdd, ti, tq, half, held):
-    """Integrators held at the predicted state one period before the strobes; one free period (the
-    check), three strobes on each pair, and the state after them."""
-    plan = Plan(vdd)
-    plan.code(0.0, ti, tq, half)
+def first_maps(values, pair_codes):
+    """Slope of every integrator and its map at every code run: {k: {code: Map}}, and the slopes."""
+    start = centres({pair: guess_difference(CODE_ZERO) for pair in PAIRS})
+    maps, slopes = {}, []
     for k in range(len(NODES)):
-        plan.hold(k, 0.0, own_slot(k, FIRST), held[k])
-    for k in range(len(NODES)):
-        plan.read(f"c_{k}", k, after_share(k, FIRST))
-    for pair, slot in STROBE_SLOT.items():
-        start = SLOT0 + (FIRST + 1) * PERIOD + slot * SLOT
-        plan.strobe(start + STROBE_START, pair)
+        found = sar.Map.from_runs(start[k] - SPREAD, values[f"s0_{k}"], start[k] + SPREAD, values[f"s1_{k}"])
+        slopes.append(found.slope)
+        maps[k] = {CODE_ZERO: found}
+    for pair, codes in pair_codes.items():
+        for n, code in enumerate(codes):
+            centre = centres({p: guess_difference(code) for p in PAIRS})
+            for k in PAIRS[pair]:
+                maps[k][code] = sar.Map.from_slope(slopes[k], centre[k], values[f"c{n}_{k}"])
+    return maps, slopes
+
+
+def pair_plan(vdd, pair, codes, fixed):
+    """The other pair at its code (fixed) and held, HALF high; pair mapped at each of codes from one
+    start, one period a code."""
+    other = "q" if pair == "i" else "i"
+    initial = {pair: codes[0], other: fixed}
+    plan = Plan(vdd, (initial["i"], initial["q"]), True)
+    shares = Shares(plan)
+    for n, code in enumerate(codes):
+        period = FIRST + n
+        if n:
+            plan.code(pair, period, code)
+        centre = centres({pair: guess_difference(code), other: guess_difference(fixed)})
         for k in PAIRS[pair]:
+            shares.add(f"c{n}_{k}", k, period, centre[k])
+    centre = centres({pair: guess_difference(codes[-1]), other: guess_difference(fixed)})
+    for k in PAIRS[pair]:
+        shares.hold_to_end(k, centre[k])
+    for k in PAIRS[other]:
+        plan.hold(k, 0.0, END, centre[k])
+    return plan
+
+
+def pair_maps(values, pair, codes, fixed, slopes):
+    other = "q" if pair == "i" else "i"
+    maps = {k: {} for k in PAIRS[pair]}
+    for n, code in enumerate(codes):
+        centre = centres({pair: guess_difference(code), other: guess_difference(fixed)})
+        for k in PAIRS[pair]:
+            maps[k][code] = sar.Map.from_slope(slopes[k], centre[k], values[f"c{n}_{k}"])
+    return maps
+
+
+def predicted_map(maps, k, code):
+    """Integrator k's map at code, its offset taken straight between the mapped codes."""
+    slope = next(iter(maps[k].values())).slope
+    return sar.Map(slope, sar.interpolate({c: m.offset for c, m in maps[k].items()}, code))
+
+
+# ------------------------------------------------------------------------------------------------
+# Strobes
+# ------------------------------------------------------------------------------------------------
+
+def strobe_plan(vdd, pair, codes, held):
+    """The pair held where the wait would leave it and let go just before three strobes in its strobe
+    slot of period STROBE_PERIOD; the other pair held throughout. Between its shares an integrating
+    node only holds its charge, so the held state is the one that the strobes meet after the wait."""
+    plan = Plan(vdd, codes, True, STROBE_RELTOL)
+    start = SLOT0 + STROBE_PERIOD * PERIOD + STROBE_SLOT[pair] * SLOT
+    for k in range(len(NODES)):
+        if k in PAIRS[pair]:
+            plan.hold(k, 0.0, start + LET_GO, held[k])
+            plan.read(f"c_{k}", k, start + STROBE_START - 0.02e-6)
             plan.read(f"p_{k}", k, start + SLOT - 0.05e-6)
+        else:
+            plan.hold(k, 0.0, END, held[k])
+    plan.strobe(start + STROBE_START, pair)
+    return plan
+
+
+def search_pair(env, pair, codes, maps, state, weight, trace):
+    """The pair's six bits from its maps and, where they can't tell, the transistor comparator.
+    codes: the other pair's code in codes[other]; state: the four integrators' voltages before the
+    search. Returns the chosen code and the state after the search."""
+    vdd = float(env["SIGNOFF_VDD"])
+    search, (a, b) = sar.Search(), PAIRS[pair]
+    while not search.done:
+        trial = search.trial
+        codes = dict(codes, **{pair: trial})
+        waited = {k: predicted_map(maps, k, trial).after(state[k], sar.WAIT) for k in (a, b)}
+        predicted = waited[a] - waited[b]
+        from_maps = sar.map_decision(predicted, MARGIN)
+        if from_maps is not None:
+            search.decide([from_maps], waited[a], waited[b])
+            trace.append((pair, trial, predicted, "maps", None))
+            state = {**state, **waited}
+            continue
+        held = [state[k] for k in range(len(NODES))]
+        for k in (a, b):
+            held[k] = waited[k]
+        plan = strobe_plan(vdd, pair, (codes["i"], codes["q"]), held)
+        values = run(env, plan, f"strobe_{pair}{len(search.trace)}", weight)
+        votes = [sar.decision(values[f"{pair}_{n}"], vdd) for n in range(sar.VOTES)]
+        search.decide(votes, values[f"c_{a}"], values[f"c_{b}"])
+        trace.append((pair, trial, predicted, "".join("1" if vote else "0" for vote in votes),
+                      values[f"c_{a}"] - values[f"c_{b}"]))
+        state = {**state, **{k: values[f"p_{k}"] for k in (a, b)}}
+    return search.code, state
+
+
+# ------------------------------------------------------------------------------------------------
+# Released offsets
+# ------------------------------------------------------------------------------------------------
+RELEASE_PERIOD = FIRST + 1   # MUTE opens at the clock edge that ends slot 2 of this period
+# AOUT settles within a slot of the release: its averages over the two periods that follow differed
+# by 0.046 mV (tt, no mismatch), so the released maps start in the next period.
+SETTLE = 1
+AVERAGED = range(RELEASE_PERIOD + 1, RELEASE_PERIOD + SETTLE + 2)   # periods of AOUT's averages
+
+
+def released_plan(vdd, chosen, centre_chosen, centre_zero):
+    """Muted maps at the chosen codes (period FIRST), HALF low; MUTE opens; released maps at the chosen
+    codes and at 32, a period each; AOUT averaged over every period after the release."""
+    plan = Plan(vdd, chosen, False)
+    shares = Shares(plan)
+    for k in range(len(NODES)):
+        shares.add(f"m_{k}", k, FIRST, centre_chosen[k])
+    plan.release(SLOT0 + RELEASE_PERIOD * PERIOD + 3 * SLOT)
+    first = RELEASE_PERIOD + SETTLE
+    for n, (codes, centre) in enumerate(((chosen, centre_chosen), ((CODE_ZERO, CODE_ZERO), centre_zero))):
+        period = first + n
+        for m, pair in enumerate(PAIRS):
+            if n:
+                plan.code(pair, period, codes[m])
+        for k in range(len(NODES)):
+            shares.add(f"r{n}_{k}", k, period, centre[k])
+    for period in AVERAGED:
+        start = SLOT0 + period * PERIOD
+        plan.average(f"aout_{period}", "v(xana.aout)", start, start + PERIOD)
     return plan
 
 
@@ -349,118 +498,85 @@ def strobe_plan(vdd, ti, tq, half, held):
 # Main
 # ------------------------------------------------------------------------------------------------
 
-def trim_reach(before, reach, reach_codes):
-    """Step and span of each pair from its maps at code 32 (before) and at the reach codes."""
-    pairs = list(PAIRS.values())
-    differences = {CODE_ZERO: sar.pair_offsets(before, pairs)}
-    differences.update({code: sar.pair_offsets(m, pairs) for code, m in zip(reach_codes, reach)})
-    return zip(*(sar.reach({code: d[n] for code, d in differences.items()}) for n in range(len(pairs))))
-
-
-def print_reach(before, reach, reach_codes):
-    """The trim's figures alone (--reach-only): the larger step and the smaller span of the pairs."""
-    steps, spans = trim_reach(before, reach, reach_codes)
+def print_reach(maps, label=""):
+    """Step and span of each pair from its maps at codes 0, 32 and 63."""
+    steps, spans = [], []
+    for pair, (a, b) in PAIRS.items():
+        found = {code: maps[a][code].steady - maps[b][code].steady for code in MAPPED
+                 if code in maps[a] and code in maps[b]}
+        step, span = sar.reach(found)
+        steps.append(step)
+        spans.append(span)
+        print(f"# {pair}: step {1e3 * step:.4f} mV, span {1e3 * span:.3f} mV{label}", file=sys.stderr)
     print(f"trim_step_mv = {1e3 * max(steps):.4f}")
     print(f"trim_span_mv = {1e3 * min(spans):.3f}")
-    for pair, step, span in zip(PAIRS, steps, spans):
-        print(f"# {pair}: step {1e3 * step:.4f} mV, span {1e3 * span:.3f} mV", file=sys.stderr)
-
-
-def centre_after(steady, from_codes, to_codes):
-    """Expected steady states after a code change, to centre the held starts."""
-    shift = {0: to_codes[0] - from_codes[0], 1: to_codes[1] - from_codes[1]}
-    return [steady[k] + SIGN[k] * shift[k % 2] * STEP_GUESS / 2 for k in range(len(NODES))]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time, at least 2")
     parser.add_argument("--reach-only", action="store_true",
-                        help="only the maps at codes 32, 0 and 63: print the trim's step and span, no search")
+                        help="only the maps at codes 32, 0 and 63 of both pairs: print the trim's step and span, no search")
     arguments = parser.parse_args()
     env = runs.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    guess = [VREF_GUESS] * len(NODES)
-    top = (1 << sar.BITS) - 1
+    # Weight in the queue of slots: a sample's simulated time, ~35 periods
+    weight = 35 * PERIOD
 
-    # The search runs in this thread, one process at a time; code 32 without HALF and the codes
-    # that show the trim's step and span run beside it.
-    zero = [(CODE_ZERO, CODE_ZERO, False, guess)]
-    reach_codes = (0, top)
-    reach_blocks = [(code, code, False, centre_after(guess, (CODE_ZERO, CODE_ZERO), (code, code))) for code in reach_codes]
     if arguments.reach_only:
-        with ThreadPoolExecutor(max(1, arguments.jobs - 1)) as pool:
-            reach_job = pool.submit(maps_run, env, reach_blocks, "reach")
-            (before,) = maps_run(env, zero, "before")
-            reach = reach_job.result()
-        print_reach(before, reach, reach_codes)
+        both = {pair: [0, TOP] for pair in PAIRS}
+        maps, _ = first_maps(run(env, first_plan(vdd, both), "reach", weight), both)
+        print_reach(maps)
         return
-    with ThreadPoolExecutor(max(1, arguments.jobs - 1)) as pool:
-        before_job = pool.submit(maps_run, env, zero, "before")
-        reach_job = pool.submit(maps_run, env, reach_blocks, "reach")
-        (maps,) = maps_run(env, [(CODE_ZERO, CODE_ZERO, True, guess)], "map0")
-        (before,) = before_job.result()
 
-        searches = {pair: sar.Search() for pair in PAIRS}
-        state = [m.steady for m in before]
-        trial_before, checks, strobes = (CODE_ZERO, CODE_ZERO), [], {pair: [] for pair in PAIRS}
-        for step in range(sar.BITS):
-            trial = (searches["i"].trial, searches["q"].trial)
-            if step > 0:
-                blocks = [(trial[0], trial[1], True, centre_after([m.steady for m in maps], trial_before, trial))]
-                (maps,) = maps_run(env, blocks, f"map{step}")
-            held = [m.after(state[k], sar.WAIT - 1) for k, m in enumerate(maps)]
-            values = run(env, strobe_plan(vdd, trial[0], trial[1], True, held), f"strobe{step}")
-            for k, m in enumerate(maps):
-                checks.append(values[f"c_{k}"] - m.after(state[k], sar.WAIT))
-            for pair, search in searches.items():
-                votes = [sar.decision(values[f"{pair}_{n}"], vdd) for n in range(sar.VOTES)]
-                strobes[pair].append("".join("1" if vote else "0" for vote in votes))
-                a, b = PAIRS[pair]
-                search.decide(votes, values[f"c_{a}"], values[f"c_{b}"])
-            state = [values[f"p_{k}"] for k in range(len(NODES))]
-            trial_before = trial
+    # I: maps at 32, 0 and 63 with Q at 32, HALF high; the search
+    first = {"i": [0, TOP]}
+    maps, slopes = first_maps(run(env, first_plan(vdd, first), "maps_i", weight), first)
+    state = {k: maps[k][CODE_ZERO].steady for k in range(len(NODES))}
+    trace = []
+    code_i, state = search_pair(env, "i", {"i": CODE_ZERO, "q": CODE_ZERO}, maps, state, weight, trace)
 
-        chosen = (searches["i"].code, searches["q"].code)
-        blocks = [(chosen[0], chosen[1], False, centre_after([m.steady for m in maps], trial_before, chosen))]
-        # Released: MUTE open, the chosen codes, then code 32; AOUT moves its common level, which
-        # the held starts need not follow, as the map is affine.
-        released_blocks = blocks + [(CODE_ZERO, CODE_ZERO, False, [m.steady for m in before])]
-        released_job = pool.submit(released_run, env, released_blocks, "released")
-        (after,) = maps_run(env, blocks, "after")
-        reach = reach_job.result()
-        (released, released_zero), aout_levels, aout_drift = released_job.result()
+    # Q: maps at 32, 0 and 63 with I at its chosen code, HALF high; the search
+    codes_q = [CODE_ZERO, 0, TOP]
+    q_maps = pair_maps(run(env, pair_plan(vdd, "q", codes_q, code_i), "maps_q", weight), "q", codes_q, code_i, slopes)
+    maps.update(q_maps)
+    code_q, state = search_pair(env, "q", {"i": code_i, "q": CODE_ZERO}, maps, state, weight, trace)
+    chosen = (code_i, code_q)
 
-    # figures
+    # Released at the chosen codes and at 32, HALF low, after a muted map at the chosen codes
+    centre_chosen = centres({pair: guess_difference(code, half=False) for pair, code in zip(PAIRS, chosen)})
+    centre_zero = centres({pair: 0.0 for pair in PAIRS})
+    values = run(env, released_plan(vdd, chosen, centre_chosen, centre_zero), "released", weight)
+    muted = [sar.Map.from_slope(slopes[k], centre_chosen[k], values[f"m_{k}"]) for k in range(len(NODES))]
+    released = [sar.Map.from_slope(slopes[k], centre_chosen[k], values[f"r0_{k}"]) for k in range(len(NODES))]
+    released_zero = [sar.Map.from_slope(slopes[k], centre_zero[k], values[f"r1_{k}"]) for k in range(len(NODES))]
+    levels = [values[f"aout_{period}"] for period in AVERAGED]
+
     pairs = list(PAIRS.values())
-    raw, residual = sar.pair_offsets(released_zero, pairs), sar.pair_offsets(released, pairs)
-    raw_muted, residual_muted = sar.pair_offsets(before, pairs), sar.pair_offsets(after, pairs)
-    steps, spans = trim_reach(before, reach, reach_codes)
+    residual, raw = sar.pair_offsets(released, pairs), sar.pair_offsets(released_zero, pairs)
+    residual_muted = sar.pair_offsets(muted, pairs)
+    shift = sar.release_shift(residual, residual_muted)
 
-    # released channel (the output in use): the row's figures
+    # released channel (the output in use): the rows' figures
     print(f"offset_mv = {1e3 * sar.worst(residual):.4f}")
     print(f"offset_raw_mv = {1e3 * sar.worst(raw):.4f}")
-    print(f"offset_i_mv = {1e3 * abs(residual[0]):.4f}")
-    print(f"offset_q_mv = {1e3 * abs(residual[1]):.4f}")
-    # muted channel, as the search sees it
+    print(f"offset_i_mv = {1e3 * residual[0]:+.4f}")
+    print(f"offset_q_mv = {1e3 * residual[1]:+.4f}")
+    print(f"offset_raw_i_mv = {1e3 * raw[0]:+.4f}")
+    print(f"offset_raw_q_mv = {1e3 * raw[1]:+.4f}")
+    # muted channel at the chosen codes, HALF low, as the search saw it
     print(f"offset_muted_mv = {1e3 * sar.worst(residual_muted):.4f}")
-    print(f"offset_raw_muted_mv = {1e3 * sar.worst(raw_muted):.4f}")
-    print(f"offset_i_muted_mv = {1e3 * abs(residual_muted[0]):.4f}")
-    print(f"offset_q_muted_mv = {1e3 * abs(residual_muted[1]):.4f}")
-    # what MUTE's release moves: the pair differences, and AOUT's level after its first period
-    print(f"release_shift_mv = {1e3 * sar.worst([r - m for r, m in zip(residual, residual_muted)]):.4f}")
-    print(f"aout_released_v = {aout_levels[1]:.4f}")
-    print(f"aout_drift_mv = {1e3 * aout_drift:.4f}")
+    print(f"release_shift_mv = {1e3 * sar.worst(shift):.4f}")
+    print(f"aout_released_v = {levels[0]:.4f}")
+    print(f"aout_drift_mv = {1e3 * max(abs(b - a) for a, b in zip(levels, levels[1:])):.4f}")
     print(f"code_i = {chosen[0]}")
     print(f"code_q = {chosen[1]}")
-    print(f"trim_step_mv = {1e3 * max(steps):.4f}")
-    print(f"trim_span_mv = {1e3 * min(spans):.3f}")
-    print(f"check_err_mv = {1e3 * sar.worst(checks):.4f}")
-    print(f"tau_periods = {1 / (1 - before[0].slope):.3f}")
-    for pair, search in searches.items():
-        for (trial, v_a, v_b, kept), votes in zip(search.trace, strobes[pair]):
-            print(f"# {pair} trial {trial:2d}: A - B = {1e3 * (v_a - v_b):+8.3f} mV, strobes {votes}, "
-                  f"{'kept' if kept else 'cleared'}", file=sys.stderr)
+    print(f"strobed_bits = {sum(entry[4] is not None for entry in trace)}")
+    print_reach(maps, " (Q with I at its chosen code)")
+    print(f"tau_periods = {1 / (1 - slopes[0]):.3f}")
+    for pair, trial, predicted, votes, strobed_difference in trace:
+        told = "from the maps" if strobed_difference is None else \
+            f"strobes {votes}, A - B let go at {1e3 * strobed_difference:+8.3f} mV"
+        print(f"# {pair} trial {trial:2d}: predicted A - B = {1e3 * predicted:+8.3f} mV, {told}", file=sys.stderr)
 
 
 if __name__ == "__main__":

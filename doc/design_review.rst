@@ -271,6 +271,22 @@ signoff/aroquad.toml.
      - The phase is that of (A - B) / 2 (aroquad/measure.py phase_ab_deg, with tests): offset and 2f
        leak cancel, the log's 1f x 2f product stays.
      - ``channel`` bench, row phase.
+   * - V2
+     - high
+     - The offset row's bench was outside CI (~25 CPU-min a sample) and searched I and Q side by side,
+       while the sequencer searches I with Q at 32 and then Q with I at its code.
+     - benches/trim.py on the channel's analog part with the bench's slots: the sequencer's order and
+       codes; one-share maps at reltol 1e-5 (32 from two starts, 0 and 63 from one) for each pair, Q's
+       with I at its chosen code; a bit from the maps only where the predicted difference after the
+       wait clears 4 mV (five sigma of the comparator's offset and the prediction's error), else
+       three strobes of the transistor comparator in the same deck on the pair held where the wait
+       leaves it; offsets released at the chosen codes and at 32.
+     - Rows offset and offset_before, ten samples at tt in CI. ``signoff sim signoff/aroquad.toml trim
+       --corner tt --samples 10`` (schematic): offset 0.013 to 1.475 mV, offset_before 0.013 to
+       0.372 mV, 6 to 8 bits of 12 strobed, 94 CPU-min. The residual is the comparator's offset
+       rounded to a step: the bank's own offsets are smaller (sigma 0.10 mV before against 0.56 mV
+       after), so calibration raises the offset of a sample whose comparator offset is larger than its
+       bank's; the comparator's sigma (0.696 mV) is over its 0.5 mV budget (pending cmp_offset).
    * - V5
      - medium
      - The VT follower is a feedback amplifier with no stability shown.

@@ -399,6 +399,23 @@ Bank maps at ss_cold gave 37 mV of offset at code 32
   1.313 mV). A single unit (bits, HALF) is still below what one-share maps resolve, so the model
   takes the trim as drawn. benches/bank.sp is unchanged.
 
+Trim bench's steady states off by mV at reltol 1e-4
+  Seen: the first cut of the trim bench on the channel's analog part printed, at tt without
+  mismatch, a muted pair difference of 2.84 mV at its chosen codes and 2.42 mV released, while its
+  strobe runs met the predicted states within 0.07 mV; the four integrators' one-period slopes read
+  0.97150 to 0.97469 (``signoff sim signoff/slow/trim.toml trim --corner tt --samples 0``, map runs
+  at reltol 1e-4).
+  Cause: reltol is relative to the node: at 0.5 V, 1e-4 leaves each share's end state ~50 uV off,
+  and a steady state from a one-share map takes that 1 / (1 - s) ~ 37 times over. A check that lets
+  the pair share once from the predicted state can't show it, as one share moves the pair by 1/37 of
+  its distance to the steady state.
+  Fix: map and released runs at reltol 1e-5; the slopes then read 0.973178 to 0.973208 and every
+  reading came within 1 uV of reltol 1e-6 (scratch runs of the first map run's deck at tt: 41, 88
+  and 191 CPU-s at 1e-4, 1e-5 and 1e-6). The bench then printed 0.011 mV released at codes 32 and 32
+  (``signoff sim signoff/aroquad.toml trim --corner tt --samples 0``). Strobe runs share nothing and
+  stay at 1e-4. The calibration bench's one-share maps, at reltol 1e-4, have not been run again at
+  1e-5: the 12 % between its I and Q trim steps may be this error.
+
 Crossing corners
 ----------------
 

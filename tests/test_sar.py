@@ -244,3 +244,66 @@ def test_reach_shows_a_trim_that_moves_the_wrong_way():
 def test_reach_refuses_missing_codes(differences):
     with pytest.raises(sar.SearchError):
         sar.reach(differences)
+
+
+# ------------------------------------------------------------------------------------------------
+# decisions from maps
+# ------------------------------------------------------------------------------------------------
+
+def test_map_from_a_known_slope():
+    ideal = sar.Map(0.975, 0.0130)
+    found = sar.Map.from_slope(0.975, 0.49, ideal.slope * 0.49 + ideal.offset)
+    assert found.offset == pytest.approx(0.0130) and found.steady == pytest.approx(0.52)
+
+
+@pytest.mark.parametrize("arguments", [(1.0, 0.5, 0.5), (0.0, 0.5, 0.5), (0.97, float("nan"), 0.5), (0.97, 0.5, float("inf"))])
+def test_map_from_a_slope_refuses_what_no_integrator_gives(arguments):
+    with pytest.raises(sar.SearchError):
+        sar.Map.from_slope(*arguments)
+
+
+def test_interpolate_between_the_nearest_mapped_codes():
+    values = {0: -32e-3, 32: 1e-3, 63: 30e-3}
+    assert sar.interpolate(values, 32) == 1e-3
+    assert sar.interpolate(values, 16) == pytest.approx(-15.5e-3)       # halfway from 0 to 32
+    assert sar.interpolate(values, 48) == pytest.approx(1e-3 + 29e-3 * 16 / 31)
+    # a carry error at 32 is kept: it is not a straight line from 0 to 63
+    assert sar.interpolate(values, 31) == pytest.approx(-32e-3 + 33e-3 * 31 / 32)
+
+
+def test_interpolate_does_not_depend_on_the_order_given():
+    one = sar.interpolate({63: 30e-3, 0: -32e-3, 32: 1e-3}, 40)
+    other = sar.interpolate({0: -32e-3, 32: 1e-3, 63: 30e-3}, 40)
+    assert one == other
+
+
+@pytest.mark.parametrize("values, code", [({0: 0.0, 32: 1.0}, 40), ({32: 1.0}, 32), ({0: 0.0, 63: float("nan")}, 10), ({}, 0)])
+def test_interpolate_refuses_outside_or_without_maps(values, code):
+    with pytest.raises(sar.SearchError):
+        sar.interpolate(values, code)
+
+
+def test_map_decision_only_outside_the_margin():
+    assert sar.map_decision(5.1e-3, 5e-3) is True        # A above B
+    assert sar.map_decision(-5.1e-3, 5e-3) is False
+    assert sar.map_decision(4.9e-3, 5e-3) is None        # the comparator decides
+    assert sar.map_decision(-4.9e-3, 5e-3) is None
+    assert sar.map_decision(2.6e-3, 2.5e-3) is True      # a margin half as large decides it
+
+
+@pytest.mark.parametrize("arguments", [(float("nan"), 5e-3), (1e-3, 0.0), (1e-3, -5e-3), (1e-3, float("nan"))])
+def test_map_decision_refuses_garbled_input(arguments):
+    with pytest.raises(sar.SearchError):
+        sar.map_decision(*arguments)
+
+
+def test_release_shift_is_released_less_muted_pair_by_pair():
+    assert sar.release_shift([2e-3, -1e-3], [0.5e-3, 0.5e-3]) == pytest.approx([1.5e-3, -1.5e-3])
+    assert sar.worst(sar.release_shift([0.1e-3, -3e-3], [0.2e-3, -1e-3])) == pytest.approx(2e-3)
+    assert sar.worst(sar.release_shift([-3e-3, 0.1e-3], [-1e-3, 0.2e-3])) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("released, muted", [([1e-3], [1e-3, 2e-3]), ([], []), ([float("nan")], [0.0])])
+def test_release_shift_refuses_mismatched_or_garbled_input(released, muted):
+    with pytest.raises(sar.SearchError):
+        sar.release_shift(released, muted)

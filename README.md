@@ -42,8 +42,9 @@ specification's limits (signoff/aroquad.limits.toml, locked). Only a run that en
 signed off. Today the run ends in `SIGNOFF OPEN`: every figure not yet met, and every part of the
 specification not built yet, stands in signoff/pending with its reason, and CI prints that list.
 
-Longer runs are make targets outside CI whose results are recorded: `make trim` (the trim search at
-one corner), `make cmp-offset` (the comparator's offset over ten mismatch samples), `make curves`
+`make trim` runs the trim search at one corner without mismatch (CORNER=tt by default; CI runs it
+on ten mismatch samples). Longer runs are make targets outside CI whose results are recorded:
+`make trim-reach` (the trim's step and span alone), `make cmp-offset` (the comparator's offset over ten mismatch samples), `make curves`
 (the datasheet's curves) and `make crossings`. The last runs each block's
 short bench once at each crossing that the specification's ranges allow (slow and hot, slow and cold
 at high supply, fast and cold, fast and hot at low supply, and passives against transistors) and
@@ -115,6 +116,17 @@ The sweep sets pair offsets from -33.05 to +32.99 LSB in steps of 0.37 LSB, with
 each, on both pairs (11456 searches). code_err_lsb is the largest distance from the chosen code to
 the fractional code that nulls the offset seen through the comparator, held to 0 and 63.
 
+The trim bench (benches/trim.py, rows offset and offset_before) runs the sequencer's search on
+transistors: I with Q at 32 and HALF high, then Q with I at its chosen code, on the muted channel's
+analog part with the bench's slots driving the non-overlap stage and every control through kit
+buffers, so that all runs of a sample draw one mismatch. One run maps I at codes 32 (two held
+starts: slope and offset), 0 and 63, one share each at reltol 1e-5; a bit is decided from the
+straight line between them only where the predicted pair difference after the 256-period wait
+clears 4 mV (five sigma of the comparator's offset and the prediction's error); otherwise a run
+holds the pair there and the transistor comparator strobes it three times. Q is mapped again with
+I at its code. A last run maps all four integrators muted at the chosen codes, opens MUTE at a clock
+edge and maps them released at the chosen codes (offset) and at 32 (offset_before), HALF low.
+
 ## 3. Results
 
 The following table holds every row of the specification and the project's own rows with the
@@ -130,7 +142,7 @@ parameters simulated at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62
 | phase: 1f phase against .ac | <= 3 deg | 0.155 deg | 0.008 deg | 0.054 deg | channel |
 | model: 1f of the model against the transistors | <= 0.5 dB | 0.098 dB | 0.140 dB | 0.133 dB | channel, runs A and B |
 | rej2f, rej2f_stretch: 10 mismatch samples | >= 40 dB (46 dB) | 64.31 to 78.53 dB | | | rejection, 20 periods |
-| offset, offset_before | <= 3 mV | open (1) | | | trim (`make trim`, outside CI) |
+| offset, offset_before: 10 mismatch samples | <= 3 mV (reported) | 0.013 to 1.475 mV, 0.013 to 0.372 mV (1) | | | trim |
 | amp_gain | 27 to 34 dB | 29.50 dB | 29.53 dB | 29.39 dB | amp_ac |
 | amp_pm | >= 55 deg | 90.8 deg | 91.8 deg | 90.1 deg | amp_loop |
 | amp_pm_mute | >= 55 deg | 74.3 deg | 74.4 deg | 73.5 deg | amp_loop |
@@ -162,10 +174,11 @@ The channel bench also printed these figures, which no row holds, in the same ru
 | off-leakage into an integrating node | 0.008 pA | 0.004 pA | 0.54 pA |
 | integrator step a (demodulator 0), maps at reltol 1e-4 | 0.02672 | 0.02716 | 0.02666 |
 
-(1) The offset row's bench (benches/trim.py, signoff/slow/trim.toml) takes ~25 CPU-min a sample
-and is not in CI. Its last figures, without mismatch at tt, were 0.108 mV released after the search
-and 0.069 mV before it; two mismatch samples gave 1.01 and 1.35 mV, before VT became VDD / 2 and
-before the repairs of the review of the channel as built.
+(1) From `signoff sim signoff/aroquad.toml trim --corner tt --samples 10` before the CI run (94
+CPU-min, 21 min of wall time beside other work). Without mismatch the search keeps codes 32 and 32
+and leaves 0.011 mV. With mismatch the residual is the comparator's offset rounded to a step: the
+bank's own offsets are smaller (sigma 0.10 mV before the search, 0.56 mV after), so the search
+raises the offset of a sample whose comparator offset exceeds its bank's.
 (2) After this run the calibration bench took its bank maps in the channel's analog part (MUTE
 closed) in place of a copy of a bank deck: `signoff sim signoff/aroquad.toml calib --corner
 tt,ss_cold,ff_hot` then gave 0.606, 0.577 and 0.670 LSB, with comparator noise 69, 53 and 87 uV and
