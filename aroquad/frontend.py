@@ -110,6 +110,15 @@ def imbalance_na(i_pfet, i_nfet, i_pseudo, i_reset, i_dnw):
     return 1e9 * abs(i_pfet - i_nfet - i_pseudo + i_reset + i_dnw)
 
 
+def track_length(start, sample):
+    """Time from a track phase's first edge to its sampling edge, s."""
+    if not (math.isfinite(start) and math.isfinite(sample)):
+        raise MeasureError("edge times must be finite")
+    if sample <= start:
+        raise MeasureError(f"the sampling edge at {sample:.9g} s does not follow the track's start at {start:.9g} s")
+    return sample - start
+
+
 def kick(times, aout, start, sample, before=5e-9):
     """Kick of a track phase whose first edge crosses mid-supply at start and whose sampling edge
     crosses at sample: (kick in V, fraction left at the sampling instant). Both are read `before`

@@ -63,6 +63,17 @@ def combine(runs):
     return tuple(parts)
 
 
+def pair_outputs(values):
+    """(I, Q) = (V0 - V180, V90 - V270) from one run's readings {'v0': ..., 'v90': ..., ...}."""
+    names = ("v0", "v90", "v180", "v270")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"no reading of {', '.join(missing)}")
+    if not all(isinstance(values[name], (int, float)) and math.isfinite(values[name]) for name in names):
+        raise MeasureError("an integrator reading is not a finite number")
+    return values["v0"] - values["v180"], values["v90"] - values["v270"]
+
+
 def rejection_db(first, leak, m1, m2):
     """2f rejection: the 1f vector per unit of 1f modulation against the worse of the I and Q leaks per
     unit of 2f modulation."""
@@ -105,6 +116,57 @@ def phase_ab_deg(runs, t0, frequency):
 
 def phase_error_deg(measured, predicted):
     return abs(wrap_deg(measured - predicted))
+
+
+def _finite_list(name, values, count):
+    values = list(values)
+    if len(values) != count or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"{count} finite {name} are needed, got {values!r}")
+    return values
+
+
+def sampling_instants(falls, modulation_zero):
+    """Demodulator k's sampling instant (its P1E fall) from the modulation's phase zero, s."""
+    falls = _finite_list("P1E falls", falls, 4)
+    if not (isinstance(modulation_zero, (int, float)) and math.isfinite(modulation_zero)):
+        raise MeasureError("the modulation's phase zero is not a finite time")
+    return [fall - modulation_zero for fall in falls]
+
+
+def spacing_error_s(instants, frequency):
+    """The largest error of the four sampling instants against quarter periods from the first, s,
+    each taken modulo the period (the instants may come from different periods)."""
+    instants = _finite_list("sampling instants", instants, 4)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("the frequency must be positive")
+    degrees = [abs(wrap_deg(360.0 * frequency * (instants[k] - instants[0]) - 90.0 * k)) for k in range(4)]
+    return max(degrees) / (360.0 * frequency)
+
+
+def theta0_deg(t0, frequency):
+    """Demodulator 0's sampling instant as a phase of the modulation, (-180, 180]."""
+    if not (math.isfinite(t0) and math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("the sampling instant and frequency must be finite, the frequency positive")
+    return wrap_deg(360.0 * frequency * t0)
+
+
+def ideal_theta0_deg(phase1, phase3):
+    """The alignment on the 2f's zero crossings at AOUT: (psi1 + psi3) / 4 modulo 45 deg, psi_k =
+    180 - (the .ac phase of the inverting front end at k f), the lag of AOUT at k f."""
+    if not (math.isfinite(phase1) and math.isfinite(phase3)):
+        raise MeasureError("the .ac phases must be finite")
+    lags = (wrap_deg(180.0 - phase1), wrap_deg(180.0 - phase3))
+    return ((lags[0] + lags[1]) / 4) % 45.0
+
+
+def settled_fraction(first, gain, iph, m1):
+    """The 1f vector against its steady state through ideal samplers, 2 |H(f)| IPH m1: gain is
+    |V(AOUT) / Iph| at the 1f in V/A."""
+    if len(first) != 2 or not all(math.isfinite(value) for value in first):
+        raise MeasureError("the 1f vector needs a finite I and Q")
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(iph) and iph > 0 and math.isfinite(m1) and m1 != 0):
+        raise MeasureError("gain and photocurrent must be positive, the depth non-zero")
+    return math.hypot(*first) / (2 * gain * iph * abs(m1))
 
 
 def largest_magnitude(values):

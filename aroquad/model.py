@@ -375,11 +375,21 @@ def settled_fraction(first, front_end, iph, m1):
     return math.hypot(*first) / ideal
 
 
+def _vector(name, values):
+    """A 1f vector (I, Q) of two finite numbers."""
+    try:
+        values = tuple(values)
+    except TypeError:
+        raise ModelError(f"{name} 1f vector {values!r} is not a pair") from None
+    if len(values) != 2:
+        raise ModelError(f"{name} 1f vector needs I and Q, got {len(values)} values")
+    return tuple(_finite(f"{name} 1f", value) for value in values)
+
+
 def error_db(model, transistors):
-    """|20 log10(|model| / |transistors|)| of two 1f vectors."""
+    """|20 log10(|model| / |transistors|)| of two 1f vectors (I, Q): their sizes alone."""
+    model, transistors = _vector("model", model), _vector("transistor", transistors)
     size_model, size_transistors = math.hypot(*model), math.hypot(*transistors)
-    if not all(math.isfinite(value) for value in (*model, *transistors)):
-        raise ModelError("a 1f vector is not finite")
     if size_model == 0 or size_transistors == 0:
         raise ModelError("a 1f vector of zero has no error in dB")
     return abs(20 * math.log10(size_model / size_transistors))

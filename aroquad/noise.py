@@ -114,6 +114,37 @@ def folded_variance(f, s, fs, a, top=None, points=1500):
     return float(np.trapezoid(folded * integrator_power(nu, fs, a), nu))
 
 
+def density_at(f, density, frequency):
+    """A density (V/rtHz or V^2/Hz) at a frequency inside the sweep, interpolated log-log."""
+    try:
+        f = np.asarray(f, dtype=float)
+        density = np.asarray(density, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("spectrum is not numeric") from None
+    if f.ndim != 1 or density.shape != f.shape or f.size < 2:
+        raise NoiseError("spectrum needs two equal 1-D arrays of >= 2 points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density)) and np.all(density > 0) and f[0] > 0
+            and np.all(np.diff(f) > 0)):
+        raise NoiseError("spectrum must be finite and positive at rising frequencies")
+    if not (math.isfinite(frequency) and f[0] <= frequency <= f[-1]):
+        raise NoiseError(f"{frequency!r} Hz lies outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
+    return float(math.exp(np.interp(math.log(frequency), np.log(f), np.log(density))))
+
+
+def rms_over_sweep(f, density):
+    """sqrt of the integral of density^2 over the sweep (V rms from V/rtHz), trapezoids in f."""
+    try:
+        f = np.asarray(f, dtype=float)
+        density = np.asarray(density, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("spectrum is not numeric") from None
+    if f.ndim != 1 or density.shape != f.shape or f.size < 2:
+        raise NoiseError("spectrum needs two equal 1-D arrays of >= 2 points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density)) and np.all(np.diff(f) > 0) and np.all(density >= 0)):
+        raise NoiseError("spectrum must be finite and non-negative at rising frequencies")
+    return float(math.sqrt(np.trapezoid(density ** 2, f)))
+
+
 def converged_variance(f, s, fs, a, tolerance=0.01):
     """folded_variance, raising when the sweep's top octave adds more than tolerance of it."""
     whole = folded_variance(f, s, fs, a)
@@ -240,6 +271,24 @@ def demod_capacitors(text, cell="demod"):
     return sizes
 
 
+def pair_capacitances(sizes, measured):
+    """(Cs, Cint) of the one-pole average from the demodulator's sizes by role and each size's
+    capacitance measured at the corner: Cs with the trim coupling unit (its far end is an AC
+    ground through the array), Cint as the integrating units together."""
+    missing = sorted({size for role in ("sampling", "coupling", "integrating") for size in sizes.get(role, ())}
+                     - set(measured))
+    if missing:
+        raise NoiseError(f"no measured capacitance of size {', '.join(map(str, missing))}")
+    values = {size: measured[size] for role in sizes.values() for size in role}
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values.values()):
+        raise NoiseError("a measured capacitance is not a positive number")
+    if len(sizes.get("sampling", ())) != 1 or not sizes.get("integrating"):
+        raise NoiseError("one sampling capacitor and at least one integrating one are needed")
+    cs = sum(measured[size] for size in (*sizes["sampling"], *sizes.get("coupling", ())))
+    cint = sum(measured[size] for size in sizes["integrating"])
+    return cs, cint
+
+
 def integrator_step(cs, cint):
     """a = Cs / (Cs + Cint) of the one-pole average."""
     if not (math.isfinite(cs) and math.isfinite(cint) and cs > 0 and cint > 0):
@@ -280,6 +329,41 @@ def shot_density(current):
     if not (math.isfinite(current) and current > 0):
         raise NoiseError(f"photocurrent {current!r} is not positive")
     return 2 * CHARGE * current
+
+
+def shot_conductance(current, temp_c, resistance):
+    """Transconductance that turns the thermal noise of a resistor at temp_c into 2 q I:
+    sqrt(2 q I / (4 k T R))."""
+    for name, value in (("temperature", temp_c), ("resistance", resistance)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise NoiseError(f"{name} {value!r} is not a number")
+    kelvin = temp_c + KELVIN
+    if kelvin <= 0 or resistance <= 0:
+        raise NoiseError("temperature and resistance must be positive")
+    return math.sqrt(shot_density(current) / (4 * BOLTZMANN * kelvin * resistance))
+
+
+def check_shot(output_density, transfer, current, tolerance=0.01):
+    """The shot source's density at the output (V/rtHz) referred to the photocurrent through the
+    transfer |V / Iph| (V/A), which must be 2 q I within tolerance; returns it in A^2/Hz."""
+    for name, value in (("output density", output_density), ("transfer", transfer)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise NoiseError(f"{name} {value!r} is not positive")
+    referred = (output_density / transfer) ** 2
+    expected = shot_density(current)
+    if not abs(referred / expected - 1) <= tolerance:
+        raise NoiseError(f"shot source gives {referred:.4e} A^2/Hz, not 2qI = {expected:.4e}")
+    return referred
+
+
+def gain_per_unit_m(transfer, current):
+    """The 1f amplitude at AOUT per unit modulation (V): the light's 1f is current x m, through the
+    transfer |V(AOUT) / Iph| at the 1f (V/A)."""
+    if not (isinstance(transfer, (int, float)) and math.isfinite(transfer) and transfer > 0):
+        raise NoiseError(f"transfer {transfer!r} V/A is not positive")
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise NoiseError(f"photocurrent {current!r} is not positive")
+    return transfer * current
 
 
 def total_variance(parts):

@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aroquad import measure, runs  # noqa: E402
+from aroquad import frontend, measure, runs  # noqa: E402
 from aroquad import model as behaviour  # noqa: E402
 
 # ------------------------------------------------------------------------------------------------
@@ -91,16 +91,27 @@ Ccmp    cmpout 0 5f
 
 
 def balance_control():
-    """Control lines: the amplifier's output branch balance at the operating point, the OTA's output
-    pfet and cascode nfet less what the pseudo-resistor, the reset switch and the deep n-well
-    junction take from OUT. A wrong operating point shows here as a KCL gap of tens of nA."""
+    """Control lines: the currents of the amplifier's output branch at the operating point, the OTA's
+    output pfet and cascode nfet, and what the pseudo-resistor, the reset switch and the deep n-well
+    junction take from OUT (aroquad/frontend.py, imbalance_na). A wrong operating point shows as a
+    KCL gap of tens of nA."""
     hda = "xana.xhda.x1"
     return f"""op
-let i_out = @m.{hda}.x2.xm8.msky130_fd_pr__pfet_01v8[id] - @m.{hda}.x2.xm9.msky130_fd_pr__nfet_01v8[id]
-let i_fb  = @m.{hda}.xpr2.msky130_fd_pr__pfet_01v8[id] - @m.{hda}.xrs.msky130_fd_pr__nfet_01v8[id]
-let i_dnw = -@d.{hda}.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-let out_imbalance_na = abs(i_out - i_fb - i_dnw) * 1e9
-print out_imbalance_na"""
+let bal_i8  = @m.{hda}.x2.xm8.msky130_fd_pr__pfet_01v8[id]
+let bal_i9  = @m.{hda}.x2.xm9.msky130_fd_pr__nfet_01v8[id]
+let bal_ipr = @m.{hda}.xpr2.msky130_fd_pr__pfet_01v8[id]
+let bal_irs = @m.{hda}.xrs.msky130_fd_pr__nfet_01v8[id]
+let bal_idn = @d.{hda}.xdnw.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+* twelve digits: the gap is ~1e-5 of the branch's current
+set numdgt=12
+print bal_i8 bal_i9 bal_ipr bal_irs bal_idn"""
+
+
+BALANCE_NAMES = ["bal_i8", "bal_i9", "bal_ipr", "bal_irs", "bal_idn"]
+
+
+def imbalance_na(values):
+    return frontend.imbalance_na(*(values[name] for name in BALANCE_NAMES))
 
 
 def ac_deck(env):
@@ -129,7 +140,7 @@ meas ac mag1 find gain at={FMOD}
 """
 
 
-AC_NAMES = ["ph1", "ph2", "ph3", "mag1", "out_imbalance_na"] + [f"h{part}{k}" for k in range(1, behaviour.HARMONICS + 1)
+AC_NAMES = ["ph1", "ph2", "ph3", "mag1", *BALANCE_NAMES] + [f"h{part}{k}" for k in range(1, behaviour.HARMONICS + 1)
                                                                  for part in "ri"]
 
 
@@ -204,7 +215,7 @@ def model_figures(ac, steps, done, periods):
         stimulus = behaviour.Stimulus(IPH, sign1 * M1, sign2 * M2, FMOD, modulation_zero, SLOT0, FADE)
         timing = behaviour.Timing.from_last_falls(SLOT0, FMOD, periods, [values[f"ts{k}"] for k in range(4)])
         reading = behaviour.run(stimulus, front_end, bank, timing)
-        transistors[name] = (values["v0"] - values["v180"], values["v90"] - values["v270"])
+        transistors[name] = measure.pair_outputs(values)
         modelled[name] = (reading.i, reading.q)
     first_model = behaviour.first_harmonic(modelled["A"], modelled["B"])
     first_tran = behaviour.first_harmonic(transistors["A"], transistors["B"])
@@ -377,8 +388,8 @@ def main():
         done = {name: job.result() for name, job in jobs.items()}
     results, sampling = {}, {}
     for name, (values, modulation_zero) in done.items():
-        results[name] = (values["v0"] - values["v180"], values["v90"] - values["v270"])
-        sampling[name] = [values[f"ts{k}"] - modulation_zero for k in range(4)]
+        results[name] = measure.pair_outputs(values)
+        sampling[name] = measure.sampling_instants([values[f"ts{k}"] for k in range(4)], modulation_zero)
 
     first, leak, offset = measure.combine(results)
     print(f"rej2f_db = {measure.rejection_db(first, leak, M1, M2):.3f}")
@@ -388,24 +399,21 @@ def main():
     print(f"offset_i_mv = {1e3 * abs(offset[0]):.4f}")
     print(f"offset_q_mv = {1e3 * abs(offset[1]):.4f}")
     times = sampling["A"]
-    skew = max(abs(measure.wrap_deg(360 * FMOD * (times[k] - times[0]) - 90 * k)) for k in range(4)) / (360 * FMOD)
-    print(f"spacing_err_ns = {1e9 * skew:.3f}")
+    print(f"spacing_err_ns = {1e9 * measure.spacing_error_s(times, FMOD):.3f}")
 
     if arguments.phase:
         ac = ac_job.result()
-        print(f"out_imbalance_na = {ac['out_imbalance_na']:.5f}")
+        print(f"out_imbalance_na = {imbalance_na(ac):.5f}")
         t0 = times[0]
         measured = measure.phase_ab_deg(results, t0, FMOD)
         predicted = measure.wrap_deg(ac["ph1"])
         print(f"phase_deg = {measured:.3f}")
         print(f"phase_ac_deg = {predicted:.3f}")
         print(f"phase_err_deg = {measure.phase_error_deg(measured, predicted):.3f}")
-        print(f"theta0_deg = {measure.wrap_deg(360 * FMOD * t0):.3f}")
-        lags = [measure.wrap_deg(180 - ac[f"ph{k}"]) for k in (1, 3)]
-        print(f"theta0_ideal_deg = {((lags[0] + lags[1]) / 4) % 45:.3f}")
-        print(f"ac_gain_mv_per_pct = {1e3 * ac['mag1'] * IPH * 0.01:.4f}")
-        ideal = 2 * ac["mag1"] * IPH * M1
-        print(f"settled_pct = {100 * math.hypot(*first) / ideal:.3f}")
+        print(f"theta0_deg = {measure.theta0_deg(t0, FMOD):.3f}")
+        print(f"theta0_ideal_deg = {measure.ideal_theta0_deg(ac['ph1'], ac['ph3']):.3f}")
+        print(f"ac_gain_mv_per_pct = {frontend.response_mv_per_pct(ac['mag1'], IPH):.4f}")
+        print(f"settled_pct = {100 * measure.settled_fraction(first, ac['mag1'], IPH, M1):.3f}")
 
         leaks = ("leak_ll", "leak_hl", "leak_hh", "leak_lh")
         switches = switch_job.result()

@@ -123,20 +123,21 @@ def main():
     for name, _ in LIGHTS:
         names += [f"{q}_{name}" for q in ("gdsn", "gdsp", "q1ov", "i8", "i9", "ipr", "irs", "idn", "vref")]
     op = runs.run(ac_deck(env), folder / "ac", names)
-    worst_ron, worst_imbalance = 0.0, 0.0
+    rons, imbalances = [], []
     for name, iph in LIGHTS:
         rows = frontend.read_sweep(folder / "ac" / f"ac_{name}.csv")
         ron = frontend.on_resistance_kohm(op[f"gdsn_{name}"], op[f"gdsp_{name}"])
         imbalance = frontend.imbalance_na(op[f"i8_{name}"], op[f"i9_{name}"], op[f"ipr_{name}"],
                                           op[f"irs_{name}"], op[f"idn_{name}"])
-        worst_ron, worst_imbalance = max(worst_ron, ron), max(worst_imbalance, imbalance)
+        rons.append(ron)
+        imbalances.append(imbalance)
         print(f"upper_3db_khz_{name} = {frontend.upper_3db_hz(rows) / 1e3:.2f}")
         print(f"resp_mv_per_pct_{name} = {frontend.response_mv_per_pct(frontend.gain_at(rows, FMOD), iph):.4f}")
         print(f"resp_mid_mv_per_pct_{name} = {frontend.response_mv_per_pct(frontend.gain_at(rows, FMID), iph):.4f}")
         print(f"select_ron_kohm_{name} = {ron:.3f}")
         print(f"q1_overdrive_mv_{name} = {op[f'q1ov_{name}']:.1f}")
-    print(f"select_ron_kohm = {worst_ron:.3f}")
-    print(f"out_imbalance_na = {worst_imbalance:.4g}")
+    print(f"select_ron_kohm = {measure.largest_magnitude(rons):.3f}")
+    print(f"out_imbalance_na = {measure.largest_magnitude(imbalances):.4g}")
 
     times = runs.run(kick_deck(env, op["vref_20n"]), folder / "kick",
                      ["t_start1", "t_sample1", "t_start2", "t_sample2"])
@@ -146,7 +147,7 @@ def main():
         size, left = frontend.kick(t, aout, times[f"t_start{k}"], times[f"t_sample{k}"])
         print(f"kick_mv_{k} = {1e3 * size:.3f}")
         print(f"kick_left_pct_{k} = {100 * left:.4f}")
-        print(f"track_us_{k} = {1e6 * (times[f't_sample{k}'] - times[f't_start{k}']):.3f}")
+        print(f"track_us_{k} = {1e6 * frontend.track_length(times[f't_start{k}'], times[f't_sample{k}']):.3f}")
 
 
 if __name__ == "__main__":

@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import channel  # noqa: E402
 from aroquad import noise, runs  # noqa: E402
+from aroquad.measure import MeasureError  # noqa: E402
 
 FS = channel.FMOD              # sampling rate of each demodulator
 IPH = channel.IPH              # mean photocurrent
@@ -75,7 +76,7 @@ def deck(env, temp, units):
     .ac and .noise."""
     circuit = channel.ac_circuit(env)
     # RSHOT alone on its node: 4kTR at the corner's temperature, times GSHOT^2, is 2qI.
-    gshot = math.sqrt(noise.shot_density(IPH) / (4 * noise.BOLTZMANN * (temp + noise.KELVIN) * RSHOT))
+    gshot = noise.shot_conductance(IPH, temp, RSHOT)
     probes = "\n".join(f"VU{k}     u{k} 0 DC 0.5 AC 1\nXU{k}     u{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"
                        for k, (w, l) in enumerate(units))
     measures = "\n".join(f"let c{k} = mag(i(vu{k})) / (2 * pi * frequency)\nmeas ac cu{k} find c{k} at={FS}"
@@ -110,7 +111,7 @@ def main():
     temp = corner_temperature(env)
     units, sizes = capacitor_units()
     folder = Path(env["SIGNOFF_DIR"]) / "noise"
-    values = runs.run(deck(env, temp, units), folder, ["mag1", "out_imbalance_na"] + [f"cu{k}" for k in range(len(units))])
+    values = runs.run(deck(env, temp, units), folder, ["mag1", *channel.BALANCE_NAMES] + [f"cu{k}" for k in range(len(units))])
     try:
         vectors = noise.read_raw((folder / RAW).read_bytes())
     except OSError as error:
@@ -120,17 +121,10 @@ def main():
     f, total, shot = vectors["frequency"], vectors["onoise_spectrum"], np.sqrt(groups["shot"])
 
     # the shot source is 2qI referred to the photocurrent
-    def at_1f(density):
-        return math.exp(np.interp(math.log(FS), np.log(f), np.log(density)))
-
-    referred = (at_1f(shot) / values["mag1"]) ** 2
-    if abs(referred / noise.shot_density(IPH) - 1) > 0.01:
-        raise runs.RunError(f"shot source gives {referred:.4e} A^2/Hz, not 2qI = {noise.shot_density(IPH):.4e}")
+    noise.check_shot(noise.density_at(f, shot, FS), values["mag1"], IPH)
 
     # the pair and its integrators: Cs with the trim coupling unit (its far end is an AC ground)
-    measured = {size: values[f"cu{k}"] for k, size in enumerate(units)}
-    cs = sum(measured[size] for size in sizes["sampling"] + sizes["coupling"])
-    cint = sum(measured[size] for size in sizes["integrating"])
+    cs, cint = noise.pair_capacitances(sizes, {size: values[f"cu{k}"] for k, size in enumerate(units)})
     a = noise.integrator_step(cs, cint)
     var_aout, top_share = noise.converged_variance(f, total ** 2, FS, a)
     parts = {label: noise.folded_variance(f, density, FS, a) for label, density in groups.items()}
@@ -139,9 +133,10 @@ def main():
     var_i = noise.total_variance([var_aout, var_ktc])
 
     # figures, then the parts by block
-    gain = values["mag1"] * IPH              # 1f amplitude at AOUT per unit modulation
+    gain = noise.gain_per_unit_m(values["mag1"], IPH)        # 1f amplitude at AOUT per unit modulation
+    aout_1f = noise.density_at(f, total, FS)
     print("estimate: .noise at AOUT folded through the sampled pair and its average, plus kT/C; no periodic noise analysis")
-    print(f"out_imbalance_na = {values['out_imbalance_na']:.5f}")
+    print(f"out_imbalance_na = {channel.imbalance_na(values):.5f}")
     print(f"nem_pct = {noise.nem_pct(var_i, gain):.5f}")
     print(f"nem_aout_pct = {noise.nem_pct(var_aout, gain):.5f}")
     for label in [*GROUPS, "rest"]:
@@ -150,9 +145,9 @@ def main():
     print(f"sigma_i_uv = {1e6 * math.sqrt(var_i):.3f}")
     print(f"ktc_uv = {1e6 * math.sqrt(var_ktc):.3f}")
     print(f"gain_mv_per_pct = {1e3 * gain * 0.01:.4f}")
-    print(f"aout_noise_uv = {1e6 * math.sqrt(np.trapezoid(total ** 2, f)):.3f}")      # over the sweep
-    print(f"aout_1f_nv_rthz = {1e9 * at_1f(total):.2f}")
-    print(f"input_1f_fa_rthz = {1e15 * at_1f(total) / values['mag1']:.2f}")
+    print(f"aout_noise_uv = {1e6 * noise.rms_over_sweep(f, total):.3f}")      # over the sweep
+    print(f"aout_1f_nv_rthz = {1e9 * aout_1f:.2f}")
+    print(f"input_1f_fa_rthz = {1e15 * aout_1f / values['mag1']:.2f}")
     print(f"shot_fa_rthz = {1e15 * math.sqrt(noise.shot_density(IPH)):.2f}")
     print(f"enbw_hz = {noise.noise_bandwidth(FS, a):.1f}")
     print(f"fold_top_octave_pct = {100 * top_share:.4f}")
@@ -164,6 +159,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (runs.RunError, noise.NoiseError) as error:
+    except (runs.RunError, noise.NoiseError, MeasureError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -146,3 +146,11 @@ def test_wave_reader(tmp_path):
     assert len(times) == 20 and columns[3][0] == pytest.approx(0.503)
     with pytest.raises(MeasureError):
         frontend.read_wave(tmp_path / "w.csv", 2)
+
+
+def test_track_length_from_its_edges():
+    assert frontend.track_length(5.012e-6, 7.496e-6) == pytest.approx(2.484e-6)
+    with pytest.raises(MeasureError):
+        frontend.track_length(7.496e-6, 5.012e-6)                # edges swapped
+    with pytest.raises(MeasureError):
+        frontend.track_length(5.012e-6, float("nan"))

@@ -181,3 +181,115 @@ def test_phase_ab_needs_both_runs():
         measure.phase_ab_deg({"A": (1e-3, 1e-3)}, 0.0, FREQUENCY)
     with pytest.raises(measure.MeasureError):
         measure.phase_ab_deg({"A": (1e-3, float("nan")), "B": (0.0, 0.0)}, 0.0, FREQUENCY)
+
+
+# ------------------------------------------------------------------------------------------------
+# Four samplers on a pure 1f, their spacing and alignment
+# ------------------------------------------------------------------------------------------------
+
+PERIOD = 1 / FREQUENCY
+
+
+def sampled(amplitude, phi, instants):
+    """The integrator readings of four ideal samplers of a sin(w t + phi) at the instants given."""
+    w = 2 * math.pi * FREQUENCY
+    return {f"v{angle}": amplitude * math.sin(w * t + math.radians(phi)) for angle, t in zip((0, 90, 180, 270), instants)}
+
+
+def quarter_instants(t0, skew=(0.0, 0.0, 0.0, 0.0)):
+    return [t0 + k * PERIOD / 4 + skew[k] for k in range(4)]
+
+
+@pytest.mark.parametrize("phi", [-135.0, -37.0, 52.0, 161.0])
+def test_pure_1f_sampled_at_four_instants_gives_its_phase(phi):
+    # A at +1f and B at -1f of 4 mV on AOUT, demodulator 0 at 62.9 deg of the modulation
+    t0 = 62.9 / 360 * PERIOD
+    instants = quarter_instants(t0)
+    runs = {"A": measure.pair_outputs(sampled(4e-3, phi, instants)),
+            "B": measure.pair_outputs(sampled(-4e-3, phi, instants))}
+    assert measure.phase_ab_deg(runs, t0, FREQUENCY) == pytest.approx(phi, abs=1e-9)
+    assert math.hypot(*runs["A"]) == pytest.approx(8e-3)          # I, Q: twice the amplitude
+    assert measure.theta0_deg(t0, FREQUENCY) == pytest.approx(62.9)
+
+
+def test_pair_outputs_take_0_minus_180_and_90_minus_270():
+    assert measure.pair_outputs({"v0": 0.52, "v90": 0.47, "v180": 0.49, "v270": 0.505}) == pytest.approx((0.03, -0.035))
+    swapped = measure.pair_outputs({"v0": 0.49, "v90": 0.505, "v180": 0.52, "v270": 0.47})
+    assert swapped == pytest.approx((-0.03, 0.035))
+
+
+@pytest.mark.parametrize("values", [{"v0": 0.5, "v90": 0.5, "v180": 0.5},
+                                    {"v0": 0.5, "v90": 0.5, "v180": 0.5, "v270": float("nan")},
+                                    {"v0": 0.5, "v90": "0.5", "v180": 0.5, "v270": 0.5}])
+def test_pair_outputs_refuse_missing_or_garbled_readings(values):
+    with pytest.raises(measure.MeasureError):
+        measure.pair_outputs(values)
+
+
+@pytest.mark.parametrize("k", [0, 1, 2, 3])
+@pytest.mark.parametrize("skew", [7e-9, -7e-9])
+def test_spacing_error_finds_one_instant_skewed(k, skew):
+    shifts = [0.0] * 4
+    shifts[k] = skew
+    # the instants from different periods, as the runs' last P1E falls are
+    instants = [t + p * PERIOD for t, p in zip(quarter_instants(1.3e-6, shifts), (60, 60, 59, 60))]
+    assert measure.spacing_error_s(instants, FREQUENCY) == pytest.approx(7e-9, rel=1e-6)
+
+
+def test_spacing_error_of_two_skews_is_the_larger():
+    assert measure.spacing_error_s(quarter_instants(1.3e-6, (0, 3e-9, -11e-9, 0)), FREQUENCY) == pytest.approx(11e-9)
+    assert measure.spacing_error_s(quarter_instants(1.3e-6, (0, -11e-9, 3e-9, 0)), FREQUENCY) == pytest.approx(11e-9)
+    assert measure.spacing_error_s(quarter_instants(1.3e-6), FREQUENCY) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_spacing_error_sees_instants_in_the_wrong_order():
+    # 90 and 270 swapped: half a period off
+    instants = quarter_instants(1.3e-6)
+    instants[1], instants[3] = instants[3], instants[1]
+    assert measure.spacing_error_s(instants, FREQUENCY) == pytest.approx(PERIOD / 2)
+
+
+@pytest.mark.parametrize("instants", [[0.0, 2.5e-6, 5e-6], [0.0, 2.5e-6, float("nan"), 7.5e-6], [0.0, 2.5e-6, None, 7.5e-6]])
+def test_spacing_error_refuses_missing_or_garbled_instants(instants):
+    with pytest.raises(measure.MeasureError):
+        measure.spacing_error_s(instants, FREQUENCY)
+
+
+def test_sampling_instants_from_the_modulation_zero():
+    zero = 34.9e-6
+    assert measure.sampling_instants([37.0e-6, 39.5e-6, 42.0e-6, 44.5e-6], zero) == pytest.approx(
+        [2.1e-6, 4.6e-6, 7.1e-6, 9.6e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instants([37.0e-6, 39.5e-6, 42.0e-6], zero)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instants([37.0e-6, 39.5e-6, 42.0e-6, 44.5e-6], float("nan"))
+
+
+def test_theta0_wraps_whole_periods():
+    assert measure.theta0_deg(62.9 / 360 * PERIOD + 61 * PERIOD, FREQUENCY) == pytest.approx(62.9)
+    assert measure.theta0_deg(-30 / 360 * PERIOD, FREQUENCY) == pytest.approx(-30.0)
+    assert measure.theta0_deg(200 / 360 * PERIOD, FREQUENCY) == pytest.approx(-160.0)
+    with pytest.raises(measure.MeasureError):
+        measure.theta0_deg(float("nan"), FREQUENCY)
+
+
+def test_ideal_theta0_is_a_quarter_of_the_lags_modulo_45():
+    # .ac phases 150 and 100 deg: lags 30 and 80 deg, (30 + 80) / 4 = 27.5
+    assert measure.ideal_theta0_deg(150.0, 100.0) == pytest.approx(27.5)
+    assert measure.ideal_theta0_deg(100.0, 150.0) == pytest.approx(27.5)
+    # lags 60 and 140 deg: 50 deg, 5 modulo 45
+    assert measure.ideal_theta0_deg(120.0, 40.0) == pytest.approx(5.0)
+    # a phase of -170 deg is a lag of -10, not 350
+    assert measure.ideal_theta0_deg(-170.0, 90.0) == pytest.approx(20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_theta0_deg(float("nan"), 90.0)
+
+
+def test_settled_fraction_against_twice_the_1f_at_aout():
+    # |H| = 5e7 V/A at 20 nA and 1 %: 10 mV of 1f at AOUT, 20 mV of vector at steady state
+    assert measure.settled_fraction((9.6e-3, 12.8e-3), 5e7, 20e-9, 0.01) == pytest.approx(0.8)
+    assert measure.settled_fraction((12.8e-3, -9.6e-3), 5e7, 20e-9, -0.01) == pytest.approx(0.8)
+    for args in [((1e-3,), 5e7, 20e-9, 0.01), ((1e-3, 0.0), 0.0, 20e-9, 0.01), ((1e-3, float("nan")), 5e7, 20e-9, 0.01),
+                 ((1e-3, 0.0), 5e7, 20e-9, 0.0)]:
+        with pytest.raises(measure.MeasureError):
+            measure.settled_fraction(*args)

@@ -338,3 +338,36 @@ def test_pair_spreads_refuse_a_missing_or_bad_step():
         model.pair_spreads_pct((0.025, 0.025, 0.025))
     with pytest.raises(model.ModelError):
         model.pair_spreads_pct((0.025, float("nan"), 0.025, 0.025))
+
+
+def test_error_db_known_answers():
+    # 10 % more: 0.828 dB; 0.5 dB is a ratio of 1.0593 either way; a turn of the vector alone is 0 dB
+    assert model.error_db((3.3e-3, 4.4e-3), (3e-3, 4e-3)) == pytest.approx(20 * math.log10(1.1), abs=1e-12)
+    assert model.error_db((3e-3, 4e-3), (3.3e-3, 4.4e-3)) == pytest.approx(20 * math.log10(1.1), abs=1e-12)
+    assert model.error_db((5e-3 * 10 ** (0.5 / 20), 0), (0, -5e-3)) == pytest.approx(0.5, abs=1e-12)
+    assert model.error_db((4e-3, -3e-3), (3e-3, 4e-3)) == pytest.approx(0.0, abs=1e-12)
+    # power and amplitude ratios differ by 2: 1.1 in amplitude is 0.828 dB, not 0.414
+    assert model.error_db((1.1e-3, 0), (1e-3, 0)) > 0.8
+
+
+@pytest.mark.parametrize("model_vector, tran_vector", [((1e-3,), (1e-3, 0)), ((1e-3, 0), (1e-3, None)),
+                                                       ((1e-3, float("inf")), (1e-3, 0)), ((0, 0), (0, 0))])
+def test_error_db_refuses_missing_or_garbled_vectors(model_vector, tran_vector):
+    with pytest.raises(model.ModelError):
+        model.error_db(model_vector, tran_vector)
+
+
+def test_first_harmonic_of_two_runs_keeps_the_1f_and_drops_2f_and_offset():
+    # runs A (+1f +2f) and B (-1f +2f) on I and Q: 1f (2.1, -0.7) mV, 2f leak and offset common
+    first, leak, offset = (2.1e-3, -0.7e-3), (0.3e-3, 0.05e-3), (0.64e-3, 0.31e-3)
+    a = tuple(first[k] + leak[k] + offset[k] for k in (0, 1))
+    b = tuple(-first[k] + leak[k] + offset[k] for k in (0, 1))
+    assert model.first_harmonic(a, b) == pytest.approx(first, abs=1e-15)
+    assert model.first_harmonic(b, a) == pytest.approx((-2.1e-3, 0.7e-3), abs=1e-15)
+    assert model.error_db(model.first_harmonic(a, b), first) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("positive, negative", [((1e-3, float("nan")), (0, 0)), ((1e-3, 0, 0), (0, 0)), ((1e-3, 0), ())])
+def test_first_harmonic_refuses_garbled_runs(positive, negative):
+    with pytest.raises(model.ModelError):
+        model.first_harmonic(positive, negative)

@@ -380,3 +380,125 @@ def test_spectra_without_the_total_raise():
     del vectors["onoise_spectrum"]
     with pytest.raises(noise.NoiseError):
         noise.group_densities(vectors, GROUPS)
+
+
+# ------------------------------------------------------------------------------------------------
+# The fold through the I pair against the pair itself, in time
+# ------------------------------------------------------------------------------------------------
+
+def pair_in_time(signal, periods, a=A, t0=0.3e-6):
+    """I = V0 - V180 of two samplers of signal(t), at t0 + nT and half a period later, each shared
+    into its integrator once a period: y' = (1 - a) y + a x. One value of I a period."""
+    n = np.arange(periods)
+    x0 = signal(t0 + n / FS)
+    x180 = signal(t0 + n / FS + 0.5 / FS)
+    y0 = y180 = 0.0
+    out = np.empty(periods)
+    for k in range(periods):
+        y0 = (1 - a) * y0 + a * x0[k]
+        y180 = (1 - a) * y180 + a * x180[k]
+        out[k] = y0 - y180
+    return out
+
+
+def test_fold_through_the_i_pair_matches_the_pair_in_time():
+    # Signal: 1 % of 1f at AOUT, 0.2 V per unit modulation, sampled at its crest: I = 2 x 2 mV.
+    gain = 0.2
+    t0 = 0.25 / FS
+    signal = pair_in_time(lambda t: gain * 0.01 * np.sin(2 * np.pi * FS * t), 2000, t0=t0)
+    assert signal[-1] == pytest.approx(2 * gain * 0.01, rel=1e-9)
+    # Noise: a 30 uV tone at 1f + 50 Hz, 2000 periods a beat, over 40 beats after 1000 periods.
+    tone, beat = 30e-6, 2000
+    wander = pair_in_time(lambda t: tone * np.sin(2 * np.pi * (FS + FS / beat) * t + 0.4), 1000 + 40 * beat, t0=t0)
+    variance = float(np.mean(wander[1000:] ** 2))
+    # The fold: the tone's power tone^2 / 2 spread evenly over +-20 Hz about it
+    width = 20.0
+    f, s = band(FS + FS / beat, width, level=tone ** 2 / 2 / (2 * width))
+    folded = noise.folded_variance(f, s, FS, A)
+    assert folded == pytest.approx(variance, rel=5e-3)
+    # NEM: the modulation whose I equals sigma_I, from the pair in time and from the fold
+    nem_time = 100 * math.sqrt(variance) / (signal[-1] / 0.01)
+    assert noise.nem_pct(folded, gain) == pytest.approx(nem_time, rel=5e-3)
+
+
+def test_fold_through_the_i_pair_cancels_the_2f_in_time_too():
+    tone, beat = 30e-6, 2000
+    wander = pair_in_time(lambda t: tone * np.sin(2 * np.pi * (2 * FS + FS / beat) * t + 0.4), 1000 + 10 * beat)
+    at_1f = pair_in_time(lambda t: tone * np.sin(2 * np.pi * (FS + FS / beat) * t + 0.4), 1000 + 10 * beat)
+    assert np.mean(wander[1000:] ** 2) < 1e-3 * np.mean(at_1f[1000:] ** 2)
+
+
+# ------------------------------------------------------------------------------------------------
+# The bench's arithmetic
+# ------------------------------------------------------------------------------------------------
+
+def test_gain_per_unit_m_is_the_transfer_times_the_light():
+    # |V/Iph| = 5.2e8 V/A at 20 nA: 10.4 V per unit m, 104 mV per %
+    assert noise.gain_per_unit_m(5.2e8, 20e-9) == pytest.approx(10.4)
+    for args in [(0.0, 20e-9), (5.2e8, 0.0), (float("nan"), 20e-9), (5.2e8, None)]:
+        with pytest.raises(noise.NoiseError):
+            noise.gain_per_unit_m(*args)
+
+
+def test_density_at_interpolates_log_log():
+    f = np.array([1e4, 1e5, 1e6])
+    density = np.array([1e-6, 1e-7, 1e-8])               # 1/f in amplitude
+    assert noise.density_at(f, density, 1e5) == pytest.approx(1e-7)
+    assert noise.density_at(f, density, 10 ** 4.5) == pytest.approx(10 ** -6.5)
+    assert noise.density_at(f, density, 2e5) == pytest.approx(5e-8)
+
+
+@pytest.mark.parametrize("f, density, at", [([1e4, 1e5], [1e-6, 1e-7], 2e5), ([1e4, 1e5], [1e-6, 0.0], 5e4),
+                                            ([1e4, 1e5], [1e-6], 5e4), ([1e5, 1e4], [1e-6, 1e-7], 5e4),
+                                            ([1e4, 1e5], [1e-6, float("nan")], 5e4), (["a", 1e5], [1e-6, 1e-7], 5e4)])
+def test_density_at_refuses_what_it_cannot_read(f, density, at):
+    with pytest.raises(noise.NoiseError):
+        noise.density_at(f, density, at)
+
+
+def test_rms_over_a_flat_sweep():
+    f = np.linspace(0.0, 1e6, 101)
+    assert noise.rms_over_sweep(f, np.full_like(f, 10e-9)) == pytest.approx(10e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.rms_over_sweep(f[::-1], np.full_like(f, 10e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.rms_over_sweep(f, np.full(100, 10e-9))
+
+
+def test_shot_conductance_turns_4ktr_into_2qi():
+    g = noise.shot_conductance(20e-9, 27.0, 1e3)
+    assert 4 * noise.BOLTZMANN * 300.15 * 1e3 * g ** 2 == pytest.approx(noise.shot_density(20e-9))
+    assert noise.shot_conductance(20e-9, 27.0, 4e3) == pytest.approx(g / 2)
+    for args in [(20e-9, -300.0, 1e3), (20e-9, 27.0, 0.0), (0.0, 27.0, 1e3), (20e-9, None, 1e3)]:
+        with pytest.raises(noise.NoiseError):
+            noise.shot_conductance(*args)
+
+
+def test_shot_check_refers_the_output_to_the_light():
+    transfer = 5.2e8
+    output = transfer * math.sqrt(noise.shot_density(20e-9))
+    assert noise.check_shot(output, transfer, 20e-9) == pytest.approx(noise.shot_density(20e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.check_shot(output * math.sqrt(2), transfer, 20e-9)          # twice the power
+    with pytest.raises(noise.NoiseError):
+        noise.check_shot(output, transfer, 10e-9)                          # half the light
+    with pytest.raises(noise.NoiseError):
+        noise.check_shot(float("nan"), transfer, 20e-9)
+
+
+def test_pair_capacitances_by_role():
+    sizes = {"sampling": [(5.0, 5.0)], "coupling": [(1.0, 1.0)], "integrating": [(5.0, 5.0)] * 40}
+    measured = {(5.0, 5.0): 53.045e-15, (1.0, 1.0): 2.645e-15}
+    cs, cint = noise.pair_capacitances(sizes, measured)
+    assert cs == pytest.approx(55.69e-15)
+    assert cint == pytest.approx(40 * 53.045e-15)
+    without = noise.pair_capacitances({**sizes, "coupling": []}, measured)
+    assert without == pytest.approx((53.045e-15, 40 * 53.045e-15))
+
+
+@pytest.mark.parametrize("measured", [{(5.0, 5.0): 53e-15}, {(5.0, 5.0): 53e-15, (1.0, 1.0): float("nan")},
+                                      {(5.0, 5.0): -53e-15, (1.0, 1.0): 2.6e-15}])
+def test_pair_capacitances_refuse_missing_or_garbled_sizes(measured):
+    sizes = {"sampling": [(5.0, 5.0)], "coupling": [(1.0, 1.0)], "integrating": [(5.0, 5.0)] * 40}
+    with pytest.raises(noise.NoiseError):
+        noise.pair_capacitances(sizes, measured)
