@@ -5,7 +5,8 @@
 
 Block simulations at the corner give the model's parameters:
   - comparator, through cmp_mux on 2.1 pF integrators, the circuit of benches/comparator.sp
-    (benches/comparator_ramp.sp): trip points on a rising and a falling ramp (offset, hysteresis),
+    (benches/comparator_ramp.sp): trip points on a rising and a falling ramp (offset, hysteresis;
+    aroquad/calib.py, Comparator.from_ramp),
     and the integration window of one decision, from the reset's release until the first latch
     output has risen to 10 % of VDD;
   - comparator noise, an estimate: ngspice devices are silent in transient, so the input stage is
@@ -15,10 +16,10 @@ Block simulations at the corner give the model's parameters:
     integrated from 1 / (calibration length) to 1 / (2 window), the noise bandwidth of an
     integration over the window. The latch's own noise, divided by the pair's gain, is left out;
   - bank, in the channel's analog part with MUTE closed: one-period maps of all four
-    integrators at codes 0, 32 and 63 and at 32 with HALF. Codes 0 and 63 give the mean trim step;
-    the trim is then taken as drawn (aroquad/calib.py, Trim.linear): its units are equal copies, so
-    without mismatch a code moves each member by half a step and HALF moves B by half a step. The
-    maps at 32 with HALF give the slopes that set the settling.
+    integrators at the ends of the segments between the major carries, codes 0, 15, 16, 31, 32,
+    47, 48 and 63, both pairs at the code. Each member's steady level is taken as linear within
+    a segment (aroquad/calib.py, Trim.from_carries), so the steps at the carries 15/16, 31/32 and
+    47/48 are the mapped ones; HALF is taken as drawn, half the mean step within the segments.
 The sequencer's search (aroquad/sar.py, the algorithm of rtl/cal_sequencer.sv) then runs on the model
 (aroquad/calib.py) for pair offsets across the whole trim range and a little beyond, with seeded
 Gaussian noise on every strobe.
@@ -101,12 +102,9 @@ let t_clk_up   = 1e-6 + floor((t_up - 1e-6) / tper) * tper
 let t_clk_down = 1e-6 + floor((t_down - 1e-6) / tper) * tper
 meas tran vd_up   find vds at=$&t_clk_up
 meas tran vd_down find vds at=$&t_clk_down
-let rstep     = {RAMP_STEP}
-let trip_up   = vd_up - rstep / 2
-let trip_down = vd_down + rstep / 2
 let window_ns = $window
 let cm_window = $cmw
-print trip_up trip_down window_ns cm_window
+print vd_up vd_down window_ns cm_window
 .endc
 .end
 """
@@ -158,20 +156,39 @@ print noise_uv drain_ua
 # ------------------------------------------------------------------------------------------------
 # Bank
 # ------------------------------------------------------------------------------------------------
-# Each integrator is read before its share and after it (the channel bench's map instants), from two
-# held start values. A steady state takes a reading's error 1 / (1 - s) ~ 37 times over. On the
-# earlier bank deck (no amplifier) runs with a 1 ns step left up to 0.1 mV between identical
-# integrators after one share at tt and took a minute each; with a 100 ns largest step (as
-# benches/trim.py) they agreed within 12 uV at tt and took 10 s. At ss_cold identical integrators
-# still differed by up to 0.1 mV after one share, so the I and Q steps differed by 7 % there;
-# reltol 1e-5 and 1e-6 gave the same readings as each other. In the channel's analog part the
-# I and Q steps read 1.159 and 1.298 mV at tt (12 %), not yet separated from that error. Single-bit and HALF runs scattered the steady state by up to 5 mV, so one
-# unit (0.5 mV) can't be resolved by one-share maps: the bits and HALF are taken as drawn.
+# Each integrator is read before its share and after it (the channel bench's map instants). A steady
+# state takes a reading's error 1 / (1 - s) ~ 37 times over, so the runs are at reltol 1e-5: in the
+# channel's analog part at tt (maps at 0, 32, 63 and 32 with HALF, two starts each) reltol 1e-4 left
+# the pair differences up to 8 mV from those at 1e-6 and a wrong sign on Q's HALF shift, while 1e-5
+# kept them within 28 uV (0.025 LSB) at 37 s a run against 14 s and 72 s. At 1e-5 and 1e-6 the
+# slopes of all four integrators were 0.02678 to 0.02680 (1 - s) at codes 0, 32 and 63 alike.
+#
+# Runs, one ngspice process, both pairs at the same code:
+#   code 32 from 0.49 V and 0.59 V: each integrator's slope (the same at every code: the array's
+#     units load Cs alike whether they toggle or not);
+#   codes 0, 15, 16, 31, 47, 48 and 63 from 0.49 V: the levels at the ends of the four segments
+#     between the major carries, through the slope at 32; the level at 32 comes from its 0.49 V run.
+#     A slope error of 1e-5 moves a level by ~8 uV from 20 mV away. One start for every level keeps
+#     the numerical error of the runs alike: single-start levels from 0.45 and from 0.55 V differed
+#     by up to 30 uV in a pair difference at 1e-5 (4 uV at 1e-6), so a carry's step is resolved to
+#     about 0.03 LSB. At tt the I pair's 31/32 step read 0.973 LSB here and 0.999 LSB in a one-off
+#     run of the same deck at 1e-6 (codes 15, 16, 31, 32, 47 and 48, 9 min), where every carry of
+#     both pairs lay within 0.003 LSB of the mean step.
+# The model interpolates each member linearly within each segment (aroquad/calib.py,
+# Trim.from_carries), so the carries' steps are mapped and the steps within a segment are its mean.
+# The VT line carries 64 toggling units of each pair at every code (65 with HALF), so the other
+# pair's code does not load it differently: in a one-off run at tt with the Q pair at 48, the I
+# pair's readings at 15 and 16 were those with both pairs at the code to the printed 0.1 uV.
+# HALF is taken as drawn, half the mean step within the segments: its unit is a bit-0 unit, and at
+# 1e-5 its mapped shift was within 30 uV of that.
 READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
 RUN = 16.55e-6
-STARTS = (0.45, 0.55)
-SETTINGS = ((0, False), (32, False), (63, False), (32, True))
+LEVEL_START = 0.49           # every code's level run, within ~20 mV of its levels
+SLOPE_START = 0.59           # the second run at code 32, for the slopes
+RUNS = ((calib.ZERO_CODE, LEVEL_START), (calib.ZERO_CODE, SLOPE_START)) + tuple(
+    (code, LEVEL_START) for code in calib.MAPPED if code != calib.ZERO_CODE)
 STEP = 100e-9                # print step, also the largest time step
+RELTOL = 1e-5
 PAIRS = {"i": (0, 2), "q": (1, 3)}
 
 
@@ -188,7 +205,7 @@ def bank_circuit(env):
     return f"""{channel.common(env)}
 {runs.channel_analog_include()}
 .include "{ROOT / 'benches/bank_fixture.sp'}"
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 half=0 vic={STARTS[0]}
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 half=0 vic={LEVEL_START}
 
 * trim code of both pairs and HALF: source, 1 kOhm, kit buffer
 {bits}
@@ -205,20 +222,19 @@ Xana     pd ibias hi lo lo lo half {code} {code}
 Ccmp     cmpout 0      5f
 
 * gmin would add ~0.5 pA per junction at 0.5 V
-.options gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4
+.options gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol={RELTOL:g}
 """
 
 
-def bank_deck(env, settings):
+def bank_deck(env, settings=RUNS):
     blocks = []
-    for code, half in settings:
+    for code, start in settings:
         bits = "\n".join(f"alterparam b{bit}={code >> bit & 1}" for bit in range(sar.BITS))
-        for run, start in enumerate(STARTS):
-            reads = "\n".join(f"meas tran {name(code, half, run, k, n)} find v(out{k}) at={at}"
-                              for k, pair in enumerate(READS) for n, at in enumerate(pair))
-            blocks.append(f"{bits}\nalterparam half={int(half)}\nalterparam vic={start}\nreset\n"
-                          f"tran {STEP} {RUN}\n{reads}\nmeas tran vt_{code}_{int(half)}_{run} find v(xana.vt) at=1u")
-    return f"""aroquad calibration: bank maps against the code
+        reads = "\n".join(f"meas tran {name(code, start, k, n)} find v(out{k}) at={at}"
+                          for k, pair in enumerate(READS) for n, at in enumerate(pair))
+        blocks.append(f"{bits}\nalterparam half=0\nalterparam vic={start}\nreset\n"
+                      f"tran {STEP} {RUN}\n{reads}\nmeas tran {vt_name(code, start)} find v(xana.vt) at=1u")
+    return f"""aroquad calibration: bank maps at the major carries
 {bank_circuit(env)}
 .control
 set num_threads=1
@@ -229,23 +245,28 @@ save v(out0) v(out1) v(out2) v(out3) v(xana.vt)
 """
 
 
-def name(code, half, run, k, n):
-    return f"r{code}_{int(half)}_{run}_{k}_{n}"
+def name(code, start, k, n):
+    return f"r{code}_{round(1e3 * start)}_{k}_{n}"
 
 
-def bank_names(settings):
-    return [name(code, half, run, k, n) for code, half in settings for run in range(len(STARTS))
-            for k in range(4) for n in range(2)] + [f"vt_{code}_{int(half)}_{run}" for code, half in settings
-                                                      for run in range(len(STARTS))]
+def vt_name(code, start):
+    return f"vt_{code}_{round(1e3 * start)}"
 
 
-def bank_maps(values, settings):
-    """{(code, half): [Map of integrator k]}."""
-    maps = {}
-    for code, half in settings:
-        maps[(code, half)] = [sar.Map.from_runs(*(values[name(code, half, run, k, n)] for run in range(2) for n in range(2)))
-                              for k in range(4)]
-    return maps
+def bank_names(settings=RUNS):
+    return ([name(code, start, k, n) for code, start in settings for k in range(4) for n in range(2)]
+            + [vt_name(code, start) for code, start in settings])
+
+
+def bank_runs(values, settings=RUNS):
+    """{code: [[(start, end), ...] of integrator k]}: each run's start is the integrator's first
+    reading, the held value, and its end the reading after one share."""
+    found = {}
+    for code, start in settings:
+        members = found.setdefault(code, [[] for _ in range(4)])
+        for k in range(4):
+            members[k].append((values[name(code, start, k, 0)], values[name(code, start, k, 1)]))
+    return found
 
 
 # ------------------------------------------------------------------------------------------------
@@ -256,11 +277,15 @@ def main():
     env = runs.environment()
     base = Path(env["SIGNOFF_DIR"])
 
-    # two ngspice processes at a time: the comparator then its noise, beside the bank
+    # Three ngspice processes, two at a time; at tt 12.2 CPU-min in all with the sweep, 6.4 min of
+    # wall time (7.7 CPU-min with the earlier maps at 0, 32 and 63):
+    #   comparator, ~6 min: the window of one decision and the trip points on the ramp (400 strobes);
+    #   noise, seconds: the .noise of the input stage over the band that the window sets, so after it;
+    #   bank, ~6 min beside the comparator: nine one-period runs at reltol 1e-5, slopes and carry levels.
     with ThreadPoolExecutor(2) as pool:
         comparator_job = pool.submit(runs.run, comparator_deck(env), base / "comparator",
-                                     ["trip_up", "trip_down", "window_ns", "cm_window"])
-        bank_job = pool.submit(runs.run, bank_deck(env, SETTINGS), base / "bank", bank_names(SETTINGS))
+                                     ["vd_up", "vd_down", "window_ns", "cm_window"])
+        bank_job = pool.submit(runs.run, bank_deck(env), base / "bank", bank_names())
         trips = comparator_job.result()
         window = trips["window_ns"] * 1e-9
         band = calib.noise_band(window, CALIBRATION)
@@ -268,29 +293,17 @@ def main():
                             ["noise_uv", "drain_ua"]).result()
         values = bank_job.result()
 
-    comparator = calib.Comparator(trips["trip_up"], trips["trip_down"], noise["noise_uv"] * 1e-6)
-    maps = bank_maps(values, SETTINGS)
-    trims = {}
-    for pair, members in PAIRS.items():
-        levels = {setting: tuple(maps[setting][k].steady for k in members) for setting in SETTINGS}
-        difference = {setting: level_a - level_b for setting, (level_a, level_b) in levels.items()}
-        step = (difference[(63, False)] - difference[(0, False)]) / calib.TOP
-        slopes = tuple(maps[(32, True)][k].slope for k in members)
-        trims[pair] = calib.Trim.linear(slopes, levels[(32, False)], step)
-
+    comparator = calib.Comparator.from_ramp(trips["vd_up"], trips["vd_down"], RAMP_STEP, noise["noise_uv"] * 1e-6)
+    trims = calib.trims_from_maps(bank_runs(values), PAIRS)
     outcomes = calib.sweep(trims, comparator, OFFSETS_LSB, SEEDS, SEED_BASE)
-    worst_code = calib.worst(outcomes, lambda outcome: outcome.error)
-    worst_nearest = calib.worst(outcomes, lambda outcome: abs(outcome.code - round(outcome.null)))
-    inside = [outcome for outcome in outcomes if calib.in_range(outcome)]
-    worst_residual = calib.worst(inside, lambda outcome: abs(outcome.residual) / trims[outcome.pair].step)
+    found = calib.figures(outcomes, trims)
     step = min(trim.step for trim in trims.values())
-    vt = [value for key, value in values.items() if key.startswith("vt_")]
 
-    print("model: the sequencer's search on the bank's maps at the corner, comparator trip points from its ramp;"
-          " comparator noise is a .noise estimate of its input stage")
-    print(f"code_err_lsb = {worst_code.error:.4f}")
-    print(f"code_err_nearest_lsb = {abs(worst_nearest.code - round(worst_nearest.null)):.1f}")
-    print(f"residual_lsb_max = {abs(worst_residual.residual) / trims[worst_residual.pair].step:.4f}")
+    print("model: the sequencer's search on the bank's maps at the major carries at the corner, comparator trip"
+          " points from its ramp; comparator noise is a .noise estimate of its input stage")
+    print(f"code_err_lsb = {found.code_error:.4f}")
+    print(f"code_err_nearest_lsb = {found.nearest_error:.1f}")
+    print(f"residual_lsb_max = {found.residual:.4f}")
     print(f"cmp_offset_mv = {1e3 * abs(comparator.offset):.4f}")
     print(f"cmp_hysteresis_mv = {1e3 * abs(comparator.hysteresis):.4f}")
     print(f"cmp_noise_uv = {1e6 * comparator.noise:.2f}")
@@ -300,14 +313,17 @@ def main():
     print(f"noise_band_low_hz = {band[0]:.2f}")
     print(f"noise_band_high_mhz = {1e-6 * band[1]:.3f}")
     print(f"trim_step_mv = {1e3 * step:.4f}")
-    print(f"trim_step_i_mv = {1e3 * trims['i'].step:.4f}")
-    print(f"trim_step_q_mv = {1e3 * trims['q'].step:.4f}")
+    for pair, trim in trims.items():
+        print(f"trim_step_{pair}_mv = {1e3 * trim.step:.4f}")
+        for code, size in trim.carry_steps().items():
+            print(f"carry_{pair}_{code}_lsb = {size:.4f}")
+    print(f"dnl_carry_max_lsb = {calib.carry_dnl(trims):.4f}")
     print(f"noise_lsb = {comparator.noise / step:.4f}")
-    print(f"tau_periods = {max(1 / (1 - slope) for trim in trims.values() for slope in trim.slopes):.3f}")
-    print(f"vt_v = {np.mean(vt):.4f}")
+    print(f"tau_periods = {calib.settling_periods(trims):.3f}")
+    print(f"vt_v = {values[vt_name(calib.ZERO_CODE, LEVEL_START)]:.4f}")
     print(f"offset_span_lsb = {max(abs(OFFSETS_LSB)):.2f}")
     print(f"runs = {len(outcomes)}")
-    for label, outcome in (("code", worst_code), ("residual", worst_residual)):
+    for label, outcome in (("code", found.worst_code), ("residual", found.worst_residual)):
         print(f"# worst {label}: pair {outcome.pair}, offset {1e3 * outcome.offset:+.4f} mV, seed {outcome.seed}, "
               f"code {outcome.code}, null {outcome.null:.3f}, residual {1e3 * outcome.residual:+.4f} mV", file=sys.stderr)
 

@@ -399,6 +399,19 @@ Bank maps at ss_cold gave 37 mV of offset at code 32
   1.313 mV). A single unit (bits, HALF) is still below what one-share maps resolve, so the model
   takes the trim as drawn. benches/bank.sp is unchanged.
 
+Bank maps at reltol 1e-4 gave a Q step 12 % above I's
+  Seen: trim steps of 1.159 (I) and 1.298 mV (Q) at tt, and a HALF shift of +1.73 mV on Q against
+  the -0.58 mV drawn (calib bench, maps at codes 0, 32 and 63 and 32 with HALF in the channel's
+  analog part, commit a132266; row calibration 0.606 LSB).
+  Cause: numerical. A one-share reading's error is taken ~37 times into a steady level; at reltol
+  1e-4 integrator 270's one-period step a read 0.0240 at code 63 against 0.0260 to 0.0274
+  elsewhere. The same deck at 1e-5 and 1e-6 gave 1.136 and 1.174 mV, pair differences within
+  28 uV of each other and the HALF shift as drawn on both pairs.
+  Fix: the calib bench maps at reltol 1e-5, at the ends of the segments between the major carries
+  (0, 15, 16, 31, 32, 47, 48, 63), one start for every level and a second at 32 for the slopes;
+  nine runs, ~6 min beside the comparator's. Row calibration 0.612 LSB at tt, carry steps within
+  0.03 LSB of the mean step (0.003 LSB in a one-off run at 1e-6).
+
 Crossing corners
 ----------------
 
