@@ -391,6 +391,14 @@ def carry_dnl(trims):
     return max(abs(size - 1) for size in steps)
 
 
+def smallest_step(trims):
+    """The smallest of the pairs' mean steps, V: the LSB in which the comparator's noise counts most."""
+    steps = [trim.step for trim in trims.values()]
+    if not steps:
+        raise CalibrationError("no trims")
+    return min(steps)
+
+
 def settling_periods(trims):
     """The slowest member's time constant, 1 / (1 - s), in periods."""
     slopes = [slope for trim in trims.values() for slope in trim.slopes]

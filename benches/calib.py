@@ -297,7 +297,7 @@ def main():
     trims = calib.trims_from_maps(bank_runs(values), PAIRS)
     outcomes = calib.sweep(trims, comparator, OFFSETS_LSB, SEEDS, SEED_BASE)
     found = calib.figures(outcomes, trims)
-    step = min(trim.step for trim in trims.values())
+    step = calib.smallest_step(trims)
 
     print("model: the sequencer's search on the bank's maps at the major carries at the corner, comparator trip"
           " points from its ramp; comparator noise is a .noise estimate of its input stage")

@@ -483,3 +483,13 @@ def test_settling_periods_take_the_slowest_member():
     assert calib.settling_periods({"i": slow, "q": fast}) == pytest.approx(51)
     with pytest.raises(calib.CalibrationError):
         calib.settling_periods({})
+
+
+def test_smallest_step_in_either_order():
+    small, large = trim(step=0.9e-3), trim(step=1.2e-3)
+    assert calib.smallest_step({"i": small, "q": large}) == pytest.approx(0.9e-3)
+    assert calib.smallest_step({"i": large, "q": small}) == pytest.approx(0.9e-3)
+    # 69 uV of comparator noise is 0.0767 of the smaller LSB
+    assert 69e-6 / calib.smallest_step({"i": large, "q": small}) == pytest.approx(0.07667, rel=1e-3)
+    with pytest.raises(calib.CalibrationError):
+        calib.smallest_step({})
