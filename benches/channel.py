@@ -151,7 +151,8 @@ AC_NAMES = ["ph1", "ph2", "ph3", "mag1", *BALANCE_NAMES] + [f"h{part}{k}" for k 
 # starts lie 0.3 V apart. MUTE is closed, as in calibration, so that AOUT sits at VREF; the maps
 # have not been taken with MUTE open. At a 100 ns largest step and reltol 1e-4 the four steps read
 # 0.02666 to 0.02677 at tt, against 0.026797 to 0.026799 at reltol 1e-6 (steps bench): ~0.4 % of
-# numerical spread in a, ~0.015 dB in the model's 60-period 1f.
+# numerical spread in a, ~0.015 dB in the model's 60-period 1f. They run at 1e-5, where the trim and
+# calibration benches' one-share readings came within 1 uV and 28 uV of 1e-6.
 MAP_READS = ((2.65e-6, 8.95e-6), (5.15e-6, 11.45e-6), (7.65e-6, 13.95e-6), (10.15e-6, 16.45e-6))
 MAP_SHARES = 2
 MAP_STARTS = (0.35, 0.65)
@@ -163,7 +164,7 @@ def map_instants(k):
     return first, second + (MAP_SHARES - 1) * PERIOD
 
 
-def maps_deck(env, run, start, reltol=1e-4):
+def maps_deck(env, run, start, reltol=1e-5):
     reads = "\n".join(f"meas tran r{run}_{k}_{n} find v(v{angle}) at={at:.9g}"
                       for k, angle in enumerate((0, 90, 180, 270)) for n, at in enumerate(map_instants(k)))
     stop = map_instants(3)[1] + 0.1e-6

@@ -103,10 +103,11 @@ The calibration bench (benches/calib.py) runs the sequencer's search (aroquad/sa
 algorithm as rtl/cal_sequencer.sv) on a model of each pair (aroquad/calib.py). After each trial
 bit the integrators settle for 256 periods through their one-period maps from the previous code's
 state, and the comparator decides three times with its offset and a Gaussian noise sample on
-every strobe. The parameters come from block simulations at the corner: the bank's maps at codes
-0, 32 and 63 and at 32 with HALF, with VT from the bias block (trim step and settling), and the
-comparator's trip points on the comparator bench's ramp (offset and hysteresis). The trim is taken
-as drawn, with equal units, because one-period maps can't resolve a single unit. The comparator's
+every strobe. The parameters come from block simulations at the corner: the bank's one-share maps
+at reltol 1e-5 at the ends of the segments between the major carries (codes 0, 15, 16, 31, 32, 47,
+48, 63), with VT from the bias block (trim levels, each pair linear within a segment, and
+settling), and the comparator's trip points on the comparator bench's ramp (offset and
+hysteresis). HALF is taken as drawn, half the mean step of its segment. The comparator's
 noise is an estimate, since ngspice devices are silent in transient. It is the .noise of the
 StrongARM's input pair (CLK high, both drains held at 0.25 V, inputs at the common mode that the
 integrators carry at the reset's release), referred to the input and integrated from 1/(32 ms) to
@@ -182,7 +183,10 @@ raises the offset of a sample whose comparator offset exceeds its bank's.
 (2) After this run the calibration bench took its bank maps in the channel's analog part (MUTE
 closed) in place of a copy of a bank deck: `signoff sim signoff/aroquad.toml calib --corner
 tt,ss_cold,ff_hot` then gave 0.606, 0.577 and 0.670 LSB, with comparator noise 69, 53 and 87 uV and
-a trim step of 1.159, 1.152 and 1.068 mV (I and Q differ by up to 12 % in one-share maps).
+a trim step of 1.159, 1.152 and 1.068 mV (I and Q differ by up to 12 % in one-share maps). The
+12 % was numerical (doc/failures.rst); with the maps at the major carries at reltol 1e-5 the same
+bench gave 0.612 LSB at tt, trim steps of 1.136 (I) and 1.174 mV (Q), carry steps within 0.03 LSB
+of the mean (`signoff sim signoff/aroquad.toml calib --corner tt`).
 
 The comparator's offset over ten mismatch samples (sigma 0.696 mV against its 0.5 mV budget), the
 crossing corners and the other open items stand in signoff/pending. The plan's review and what
