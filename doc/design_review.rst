@@ -287,6 +287,21 @@ signoff/aroquad.toml.
        rounded to a step: the bank's own offsets are smaller (sigma 0.10 mV before against 0.56 mV
        after), so calibration raises the offset of a sample whose comparator offset is larger than its
        bank's; the comparator's sigma (0.696 mV) is over its 0.5 mV budget (pending cmp_offset).
+   * - V4
+     - medium
+     - Figure arithmetic inside command benches had no tests (the noise fold's gain, released against
+       muted offset, the comparator offset's sign in the calibration model), and the calibration
+       bench's trim was linear by construction.
+     - The arithmetic moved into aroquad/ (measure.py: spacing, theta0, pair outputs, settled
+       fraction; noise.py: the fold's helpers; calib.py: trip points from the ramp, carry levels,
+       figures; sar.py: map decisions, interpolation, release shift) with known-answer tests. The
+       calibration model takes each pair's levels from one-share maps at codes 0, 15, 16, 31, 32, 47,
+       48 and 63 (reltol 1e-5, both pairs at the code), linear within a segment; HALF as drawn.
+     - pytest (477 tests): a 1f and 50 Hz tone through the I pair in time against the fold, a skewed
+       sampling instant read back in both orders, a comparator offset of +-3.3 mV moving the nulling
+       code to 35.3 and 28.7, a bit off by 0.3 LSB read back at its carries. Row calibration 0.612
+       LSB at tt (``signoff sim signoff/aroquad.toml calib --corner tt``), carry steps within 0.03
+       LSB of the mean step.
    * - V5
      - medium
      - The VT follower is a feedback amplifier with no stability shown.
