@@ -162,10 +162,11 @@ def channel_analog_include():
 
 
 def channel_text():
-    """The channel's analog part and top, spice/channel.sp, with the co-simulated logic linked into the
-    run folder."""
-    top = (ROOT / "spice/channel.sp").read_text().replace("$ROOT/build/rtl/aroquad_cosim.vvp", "./logic.vvp")
-    return f"{channel_analog_include()}\n{top}"
+    """The channel's analog part and top, spice/channel.sp, included, and its logic bound to the build
+    that link_logic puts into the run folder."""
+    return (f"{channel_analog_include()}\n"
+            f'.include "{ROOT / "spice/channel.sp"}"\n'
+            '.model channel_logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"]')
 
 
 def link_logic(folder):

@@ -13,6 +13,8 @@ aroquad channel power in normal operation
 .include ../spice/comparator.sp
 .include ../spice/channel_analog.sp
 .include ../spice/channel.sp
+* the channel's logic, built by make rtl
+.model channel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aroquad_cosim.vvp"]
 
 * supplies and bias current: IBIAS is drawn from VDD, so VDD's current holds it
 VDD     vdd 0 {vdd}

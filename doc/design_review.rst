@@ -336,6 +336,7 @@ signoff/aroquad.toml.
        integrating nodes are ports), benches/bank_fixture.sp (bench slots and integrator start holds
        with a parameter), benches/comparator_ramp.sp. The model runs inside the channel bench; the
        model bench and benches/bank.sp went.
-     - channel, steps and calib benches include the fixture. runs.channel_text() still reads
-       spice/channel.sp whole and replaces the co-simulation's path to the logic with the run
-       folder's link.
+     - channel, steps, calib and trim benches include the fixture. spice/channel.sp leaves the
+       logic's d_cosim model to the deck: the channel bench includes it and binds the run folder's
+       link to the built logic, benches/power.sp binds the build under $ROOT; no deck is made from
+       another file's text.

@@ -7,8 +7,8 @@
 * Logic in co-simulation
 * ------------------------------------------------------------------------------------------------
 * Icarus runs the phase counter. Bridges have explicit edges and every output drives a kit cell,
-* so the analog blocks see real edges.
-.model channel_logic   d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/aroquad_cosim.vvp"]
+* so the analog blocks see real edges. The deck binds the built logic: it defines the d_cosim model
+* channel_logic with the path of build/rtl/aroquad_cosim.vvp as its run folder reaches it.
 * One threshold at vdd/2: a band between in_low and in_high would give Icarus 0 -> x -> 1 edges.
 .model channel_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model channel_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
