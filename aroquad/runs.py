@@ -86,10 +86,11 @@ def _live_tickets(directory):
 
 @contextlib.contextmanager
 def slot(weight=0.0, directory=None, count=None, running=ngspice_processes):
-    """Hold one of count slots (the machine's cores by default) for the block's duration."""
+    """Hold one of count slots (the cores this process may use by default) for the block's duration."""
     directory = Path(directory or SLOT_DIR)
     directory.mkdir(parents=True, exist_ok=True)
-    count = count or os.cpu_count() or 1
+    # the cores this process may run on (a CPU set or container limit gives fewer than the machine)
+    count = count or len(os.sched_getaffinity(0)) or 1
     ticket = directory / f"ticket_{weight:.6e}_{time.time_ns()}_{os.getpid()}_{threading.get_ident()}"
     # made and locked under the queue's lock, so that no other run takes it for a left-over
     with open(directory / "queue.lock", "w") as queue:
