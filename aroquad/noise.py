@@ -63,19 +63,27 @@ def _check_rate(fs, a):
         raise NoiseError(f"integrator step a = {a!r} is outside 0 .. 1")
 
 
-def check_spectrum(f, s, fs):
-    """Frequencies (Hz) and one-sided density as float arrays; raises unless the sweep is usable."""
+def _sweep(f, s, points, from_dc=False):
+    """Frequencies and a density as float arrays: equal 1-D arrays of >= points finite values, the
+    frequencies rising and positive (from 0 Hz with from_dc). The density's sign is the caller's to
+    judge."""
     try:
         f = np.asarray(f, dtype=float)
         s = np.asarray(s, dtype=float)
     except (TypeError, ValueError):
         raise NoiseError("spectrum is not numeric") from None
-    if f.ndim != 1 or s.shape != f.shape or f.size < 10:
-        raise NoiseError(f"spectrum needs two equal 1-D arrays of >= 10 points, got {f.shape} and {s.shape}")
+    if f.ndim != 1 or s.shape != f.shape or f.size < points:
+        raise NoiseError(f"spectrum needs two equal 1-D arrays of >= {points} points, got {f.shape} and {s.shape}")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
         raise NoiseError("spectrum holds a value that is not finite")
-    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+    if f[0] < 0 or (f[0] == 0 and not from_dc) or np.any(np.diff(f) <= 0):
         raise NoiseError("sweep frequencies must be positive and rising")
+    return f, s
+
+
+def check_spectrum(f, s, fs):
+    """Frequencies (Hz) and one-sided density as float arrays; raises unless the sweep is usable."""
+    f, s = _sweep(f, s, 10)
     if np.any(s <= 0):
         raise NoiseError("noise density must be positive at every point")
     if f[0] > fs / 100:
@@ -116,16 +124,9 @@ def folded_variance(f, s, fs, a, top=None, points=1500):
 
 def density_at(f, density, frequency):
     """A density (V/rtHz or V^2/Hz) at a frequency inside the sweep, interpolated log-log."""
-    try:
-        f = np.asarray(f, dtype=float)
-        density = np.asarray(density, dtype=float)
-    except (TypeError, ValueError):
-        raise NoiseError("spectrum is not numeric") from None
-    if f.ndim != 1 or density.shape != f.shape or f.size < 2:
-        raise NoiseError("spectrum needs two equal 1-D arrays of >= 2 points")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density)) and np.all(density > 0) and f[0] > 0
-            and np.all(np.diff(f) > 0)):
-        raise NoiseError("spectrum must be finite and positive at rising frequencies")
+    f, density = _sweep(f, density, 2)
+    if np.any(density <= 0):
+        raise NoiseError("noise density must be positive at every point")
     if not (math.isfinite(frequency) and f[0] <= frequency <= f[-1]):
         raise NoiseError(f"{frequency!r} Hz lies outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
     return float(math.exp(np.interp(math.log(frequency), np.log(f), np.log(density))))
@@ -133,15 +134,9 @@ def density_at(f, density, frequency):
 
 def rms_over_sweep(f, density):
     """sqrt of the integral of density^2 over the sweep (V rms from V/rtHz), trapezoids in f."""
-    try:
-        f = np.asarray(f, dtype=float)
-        density = np.asarray(density, dtype=float)
-    except (TypeError, ValueError):
-        raise NoiseError("spectrum is not numeric") from None
-    if f.ndim != 1 or density.shape != f.shape or f.size < 2:
-        raise NoiseError("spectrum needs two equal 1-D arrays of >= 2 points")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density)) and np.all(np.diff(f) > 0) and np.all(density >= 0)):
-        raise NoiseError("spectrum must be finite and non-negative at rising frequencies")
+    f, density = _sweep(f, density, 2, from_dc=True)
+    if np.any(density < 0):
+        raise NoiseError("noise density must not be negative")
     return float(math.sqrt(np.trapezoid(density ** 2, f)))
 
 

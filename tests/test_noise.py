@@ -450,7 +450,8 @@ def test_density_at_interpolates_log_log():
 
 @pytest.mark.parametrize("f, density, at", [([1e4, 1e5], [1e-6, 1e-7], 2e5), ([1e4, 1e5], [1e-6, 0.0], 5e4),
                                             ([1e4, 1e5], [1e-6], 5e4), ([1e5, 1e4], [1e-6, 1e-7], 5e4),
-                                            ([1e4, 1e5], [1e-6, float("nan")], 5e4), (["a", 1e5], [1e-6, 1e-7], 5e4)])
+                                            ([1e4, 1e5], [1e-6, float("nan")], 5e4), (["a", 1e5], [1e-6, 1e-7], 5e4),
+                                            ([0.0, 1e5], [1e-6, 1e-7], 5e4)])
 def test_density_at_refuses_what_it_cannot_read(f, density, at):
     with pytest.raises(noise.NoiseError):
         noise.density_at(f, density, at)
@@ -463,6 +464,10 @@ def test_rms_over_a_flat_sweep():
         noise.rms_over_sweep(f[::-1], np.full_like(f, 10e-9))
     with pytest.raises(noise.NoiseError):
         noise.rms_over_sweep(f, np.full(100, 10e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.rms_over_sweep(f, np.where(f > 5e5, -10e-9, 10e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.rms_over_sweep(f - 1.0, np.full_like(f, 10e-9))   # below 0 Hz
 
 
 def test_shot_conductance_turns_4ktr_into_2qi():
