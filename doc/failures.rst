@@ -236,6 +236,26 @@ VT dips at the end of a share at ss_cold
   Fix: not done; the step and span above include it. A gap between successive P2 phases, or a
   toggle set a little after P2 rises, would remove it.
 
+Trim DAC with static code switches lost 3 to 7 % of a step at the carries
+  Seen: a trim DAC with one toggling drive line a side (an inverter and a low-threshold pfet, W =
+  2, from VT) and static code switches (low-threshold nfets, W = 1, 0.84 and 0.42, from each bit's
+  units to the line; nfets to VSS for cleared bits), branch dac2, commit 28cb90f. The calibration
+  bench at tt gave carry steps of 0.967, 0.941 and 0.971 LSB (I) and 0.961, 0.930 and 0.964 LSB
+  (Q) at codes 16, 32 and 48, a carry DNL of 0.0705 LSB at reltol 1e-6 and 0.074 at 1e-5, against
+  0.003 and 0.027 for the DAC on main; calibration 0.628, 0.697 and 0.652 LSB at tt, ss_cold and
+  ff_hot (maps at 1e-5). It cost 58.7 s of CPU against 74.7 s for a 4-period copy of channel run A
+  (tt, scratch); trim step and span (1.1748 mV, 35.238 mV at tt), vt_pm (85.5 to 87.7 deg), power
+  (23.05 uW) and phase_gap (21.39 ns at ff_hot) moved little. Without a 2 x 2 um MIM on its toggle
+  latch's QN, 8 of 24 latch sets in the 4-period copy came 3.1 to 4.3 ns before their P2 at
+  reltol 3e-4, with that P2 still at 0 V; with it, none (`signoff sim` of calib, trim_reach,
+  vt_loop, power, phases and startup in that branch, schematic).
+  Cause: not separated. The bits that change at a carry are the largest; their switches pass VT
+  with the gate at VDD and the body at VSS, near threshold, so their units may not reach VT within
+  the share (an estimate, not run).
+  Fix: not adopted. The DAC on main keeps a low-threshold pfet driver from VT for each bit. A code
+  switch that passes VT with full overdrive (a pfet with its gate at VSS, or a transmission gate)
+  is the next candidate for a cheaper DAC.
+
 Whole channel
 -------------
 
