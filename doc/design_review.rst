@@ -281,9 +281,10 @@ signoff/aroquad.toml.
        wait clears 4 mV (five sigma of the comparator's offset and the prediction's error), else
        three strobes of the transistor comparator in the same deck on the pair held where the wait
        leaves it; offsets released at the chosen codes and at 32.
-     - Rows offset and offset_before, ten samples at tt in CI. ``signoff sim signoff/aroquad.toml trim
-       --corner tt --samples 10`` (schematic): offset 0.013 to 1.475 mV, offset_before 0.013 to
-       0.372 mV, 6 to 8 bits of 12 strobed, 94 CPU-min. The residual is the comparator's offset
+     - Rows offset and offset_before, ten samples at tt in CI. CI run of commit 15f305d and, before
+       it, ``signoff sim signoff/aroquad.toml trim --corner tt --samples 10`` (schematic), the same
+       figures: offset 0.013 to 1.475 mV, offset_before 0.013 to 0.372 mV, codes 31 to 33, 6 to 8
+       bits of 12 strobed; 105 CPU-min in CI, 94 alone. The residual is the comparator's offset
        rounded to a step: the bank's own offsets are smaller (sigma 0.10 mV before against 0.56 mV
        after), so calibration raises the offset of a sample whose comparator offset is larger than its
        bank's; the comparator's sigma (0.696 mV) is over its 0.5 mV budget (pending cmp_offset).
@@ -299,9 +300,9 @@ signoff/aroquad.toml.
        48 and 63 (reltol 1e-5, both pairs at the code), linear within a segment; HALF as drawn.
      - pytest (477 tests): a 1f and 50 Hz tone through the I pair in time against the fold, a skewed
        sampling instant read back in both orders, a comparator offset of +-3.3 mV moving the nulling
-       code to 35.3 and 28.7, a bit off by 0.3 LSB read back at its carries. Row calibration 0.612
-       LSB at tt (``signoff sim signoff/aroquad.toml calib --corner tt``), carry steps within 0.03
-       LSB of the mean step.
+       code to 35.3 and 28.7, a bit off by 0.3 LSB read back at its carries. Row calibration 0.612,
+       0.576 and 0.655 LSB at tt, ss_cold and ff_hot (CI run of commit 15f305d); carry steps within
+       0.03 LSB of the mean step at tt (``signoff sim signoff/aroquad.toml calib --corner tt``).
    * - V5
      - medium
      - The VT follower is a feedback amplifier with no stability shown.

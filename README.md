@@ -131,9 +131,10 @@ edge and maps them released at the chosen codes (offset) and at 32 (offset_befor
 ## 3. Results
 
 The following table holds every row of the specification and the project's own rows with the
-figures of the CI run of commit add21e3 (`.ci/run` on a clean clone, `make test`, SIGNOFF OPEN with
-only the offset row open). Every figure is from the schematic (first-cut transistors, estimated wire
-loads) at the corner named, except the calibration row, whose figure comes from the model with its
+figures of the CI run of commit 15f305d (`.ci/run` on a clean clone, `make test`: SIGNOFF PASS for
+signoff/aroquad.toml, 33 of 33 rows met, and for signoff/demod.toml; the parts not built yet stand in
+signoff/pending). Every figure is from the schematic (first-cut transistors, estimated wire loads)
+at the corner named, except the calibration row, whose figure comes from the model with its
 parameters simulated at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
 (ff, 1.98 V, 70 C). The ten mismatch samples are at tt.
 
@@ -141,16 +142,16 @@ parameters simulated at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62
 |---|---|---|---|---|---|
 | function_tt, function: 2f rejection, no mismatch | >= 40 dB | 74.71 dB | 72.41 dB | 81.86 dB | channel, 60 periods |
 | phase: 1f phase against .ac | <= 3 deg | 0.155 deg | 0.008 deg | 0.054 deg | channel |
-| model: 1f of the model against the transistors | <= 0.5 dB | 0.098 dB | 0.140 dB | 0.133 dB | channel, runs A and B |
+| model: 1f of the model against the transistors | <= 0.5 dB | 0.107 dB | 0.143 dB | 0.133 dB | channel, runs A and B |
 | rej2f, rej2f_stretch: 10 mismatch samples | >= 40 dB (46 dB) | 64.31 to 78.53 dB | | | rejection, 20 periods |
-| offset, offset_before: 10 mismatch samples | <= 3 mV (reported) | 0.013 to 1.475 mV, 0.013 to 0.372 mV (1) | | | trim |
+| offset, offset_before: 10 mismatch samples | <= 3 mV (reported) | 0.013 to 1.475 mV, 0.013 to 0.372 mV (1) | | | trim, the sequencer's search |
 | amp_gain | 27 to 34 dB | 29.50 dB | 29.53 dB | 29.39 dB | amp_ac |
 | amp_pm | >= 55 deg | 90.8 deg | 91.8 deg | 90.1 deg | amp_loop |
 | amp_pm_mute | >= 55 deg | 74.3 deg | 74.4 deg | 73.5 deg | amp_loop |
 | pixel_pm | >= 55 deg | 80.1 deg | 83.4 deg | 77.9 deg | pixel_loop |
 | vt_pm | >= 55 deg | 86.9 deg | 85.7 deg | 87.8 deg | vt_loop |
 | noise, noise_stretch (.noise estimate) | <= 0.12 % (0.08 %) | 0.0525 % | 0.0511 % | 0.0528 % | noise |
-| calibration: chosen code from the nulling code | <= 1 LSB | 0.589 LSB | 0.593 LSB | 0.649 LSB | calib (2) |
+| calibration: chosen code from the nulling code | <= 1 LSB | 0.612 LSB | 0.576 LSB | 0.655 LSB | calib (2) |
 | power | <= 60 uW (tt) | 23.07 uW | | | power |
 | startup | <= 1000 us | 1.79 us | 3.92 us | 0.28 us | startup |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic (Icarus) |
@@ -173,20 +174,19 @@ The channel bench also printed these figures, which no row holds, in the same ru
 | I, Q offset at code 32, no mismatch | 0.64, 0.31 mV | 0.35, 0.17 mV | 0.73, 0.23 mV |
 | track switch on-resistance, AOUT 0.3 to 0.7 V | 0.51 kOhm | 2.34 kOhm | 0.30 kOhm |
 | off-leakage into an integrating node | 0.008 pA | 0.004 pA | 0.54 pA |
-| integrator step a (demodulator 0), maps at reltol 1e-4 | 0.02672 | 0.02716 | 0.02666 |
+| integrator step a (demodulator 0), maps at reltol 1e-5 | 0.026800 | 0.026935 | 0.026650 |
+| step spread within the I and Q pairs | 0.0096, 0.0026 % | 0.0114, 0.0089 % | 0.0013, 0.0032 % |
 
-(1) From `signoff sim signoff/aroquad.toml trim --corner tt --samples 10` before the CI run (94
-CPU-min, 21 min of wall time beside other work). Without mismatch the search keeps codes 32 and 32
-and leaves 0.011 mV. With mismatch the residual is the comparator's offset rounded to a step: the
-bank's own offsets are smaller (sigma 0.10 mV before the search, 0.56 mV after), so the search
-raises the offset of a sample whose comparator offset exceeds its bank's.
-(2) After this run the calibration bench took its bank maps in the channel's analog part (MUTE
-closed) in place of a copy of a bank deck: `signoff sim signoff/aroquad.toml calib --corner
-tt,ss_cold,ff_hot` then gave 0.606, 0.577 and 0.670 LSB, with comparator noise 69, 53 and 87 uV and
-a trim step of 1.159, 1.152 and 1.068 mV (I and Q differ by up to 12 % in one-share maps). The
-12 % was numerical (doc/failures.rst); with the maps at the major carries at reltol 1e-5 the same
-bench gave 0.612 LSB at tt, trim steps of 1.136 (I) and 1.174 mV (Q), carry steps within 0.03 LSB
-of the mean (`signoff sim signoff/aroquad.toml calib --corner tt`).
+(1) Codes 31 to 33 and 6 to 8 of the 12 bits strobed on the transistor comparator, the others
+decided from the maps; 105 CPU-min for the ten samples in CI (7.8 to 13.0 a sample on the loaded
+machine). Without mismatch the search keeps codes 32 and 32 and leaves 0.011 mV (`make trim`). With
+mismatch the residual is the comparator's offset rounded to a step: the bank's own offsets are
+smaller (sigma 0.10 mV before the search, 0.56 mV after), so the search raises the offset of a
+sample whose comparator offset exceeds its bank's.
+(2) The bank maps of the model are taken in the channel's analog part (MUTE closed) at the major
+carries, codes 0, 15, 16, 31, 32, 47, 48 and 63, at reltol 1e-5. `signoff sim
+signoff/aroquad.toml calib --corner tt` printed trim steps of 1.136 (I) and 1.174 mV (Q) and carry
+steps within 0.03 LSB of the mean step (0.003 LSB at reltol 1e-6).
 
 The comparator's offset over ten mismatch samples (sigma 0.696 mV against its 0.5 mV budget), the
 crossing corners and the other open items stand in signoff/pending. The plan's review and what
@@ -200,27 +200,34 @@ repairs of the review (transmission-gate select, wire loads) and has not been re
 
 ## 4. Run time
 
-The CI run of commit add21e3 (`.ci/run` on a clean clone, nothing else running) took 72 min of
-wall time and 536 CPU-min on 8 cores; the spec group of signoff/aroquad.toml took 4262 s. The most
-memory in use on the machine during it was 9.5 GB of 24 GB. The CPU of its ngspice runs by bench is
-given in the following table, read from /proc every 3 s from 13 minutes into the run, so the runs
-that had ended by then are missing (the four of rejection sample 2, about 24 CPU-min) and runs of
-under 3 s are not counted.
+The CI run of commit 15f305d (`.ci/run` on a clean clone, empty HOME, nothing else running) took
+87 min of wall time (5224 s; the spec group of signoff/aroquad.toml 5150 s) on the machine's 8
+cores. That is over the 50 min that the project set itself and the specification's 30 min aim,
+both missed. Its ngspice processes took 662 CPU-min, 7.6 cores on average over the whole run, so
+the wall time is close to the CPU time over the cores. The most memory in use on the machine
+during it was 10.2 GB of 24 GB. The CPU of its ngspice runs by bench,
+read from /proc every second over the whole run (a run of under a second is missed):
 
-| bench | runs | CPU | largest process |
-|---|---|---|---|
-| rejection (10 samples, 20 periods) | 36 of 40 | 230 CPU-min | 0.51 GB |
-| channel (3 corners, 60 periods, .ac, maps, switches) | 20 | 209 CPU-min | 0.52 GB |
-| calib (3 corners) | 12 | 49 CPU-min | 1.8 GB |
-| comparator (3 corners) | 3 | 27 CPU-min | 2.4 GB |
-| phases | 3 | 6.5 CPU-min | 0.43 GB |
-| vt_loop, power, frontend and the rest | | under 3 CPU-min each | 0.5 GB |
+| bench | runs | CPU | largest run | largest process |
+|---|---|---|---|---|
+| rejection (10 samples, four 20-period runs each) | 40 | 250 CPU-min | 9.7 CPU-min | 0.52 GB |
+| channel (3 corners, four 60-period runs, .ac, maps, switches) | 23 | 229 CPU-min | 22.6 CPU-min | 0.53 GB |
+| trim (10 samples, 7.8 to 13.0 CPU-min a sample) | 96 | 105 CPU-min | 3.1 CPU-min | 0.56 GB |
+| calib (3 corners) | 8 | 38 CPU-min | 8.0 CPU-min | 1.86 GB |
+| comparator (3 corners) | 3 | 27 CPU-min | 9.0 CPU-min | 2.43 GB |
+| phases | 3 | 6.3 CPU-min | 2.6 CPU-min | 0.44 GB |
+| vt_loop, frontend, power, noise and the rest | 28 seen | under 4 CPU-min each | | 0.52 GB |
 
-One 60-period channel run costs about 16 CPU-min at tt; `make channel` (the channel bench at tt)
-took 17.8 min of wall time and 71 CPU-min. Scratch runs of a 4-period copy of run A showed where the
-cost lies: 74 s of CPU alone, 42 s without the two trim DACs and 30 s with kit buffers in place of the
-interlocked non-overlap stage (doc/failures.rst). In the CI run the channel bench's short runs (the
-.ac, maps and switches) waited behind every rejection run; they now take the channel runs' weight.
+A 60-period channel run costs about 16 CPU-min at tt alone and 14 to 23 CPU-min with the machine
+full; `make channel` (the channel bench at tt) took 17.8 min of wall time and 71 CPU-min. In this
+run signoff held eight bench jobs (a corner or a sample each) at once and started the benches with
+the largest `minutes` first (seen in the process list, not read in signoff); within them the slot
+queue gives each free core to the heaviest waiting run. A 4-period copy of channel run A (scratch,
+tt, 74.7 s of CPU) spent 73 % of its analysis time in device evaluation, over 12835 time points of
+which 3464 were rejected; earlier scratch copies took 42 s without the two trim DACs and 30 s
+with kit buffers in place of the interlocked non-overlap stage. A trim DAC with static
+code switches took 58.7 s but lost 3 to 7 % of a step at its carries (doc/failures.rst) and is not
+used. Below 50 min the runs would need about 400 CPU-min.
 
 `make crossings` took 192.1 CPU-min and 31 min of wall time at commit c857b5b (seven crossings side
 by side).
