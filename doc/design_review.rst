@@ -341,3 +341,9 @@ signoff/aroquad.toml.
        logic's d_cosim model to the deck: the channel bench includes it and binds the run folder's
        link to the built logic, benches/power.sp binds the build under $ROOT; no deck is made from
        another file's text.
+   * - V6
+     - low
+     - No document gave the phase row's stimulus; with the 2f in sine phase at the bench's alignment the
+       row fails.
+     - README section 3 states the 2f's cosine phase and the 62.9 deg alignment.
+     - ``channel`` bench, row phase.

@@ -256,6 +256,36 @@ Trim DAC with static code switches lost 3 to 7 % of a step at the carries
   switch that passes VT with full overdrive (a pfet with its gate at VSS, or a transmission gate)
   is the next candidate for a cheaper DAC.
 
+Trim DAC with transmission-gate code switches lost up to 6 % of a step at the carries
+  Seen: one drive line a side and static transmission gates (nfet W = 0.84 on bit 5, 0.42 below;
+  low-threshold pfet, well at VT, W = 1.68, 0.84, then 0.42) from the line to each bit's units,
+  minimum nfets to VSS for a bit not selected (branch trim-tg, first cut). Calibration bench at tt:
+  carry steps 0.975, 0.945 and 0.991 LSB (I), 0.981, 0.937 and 0.981 (Q) at codes 16, 32 and 48,
+  carry DNL 0.063, code_err_lsb 0.619, as the nfet switches above. Every unit reached VT within
+  1e-4 in 3 ns of P2 (scratch bench of one DAC).
+  Cause: the charge that TX keeps from the edges that reach it while it floats (its reset's
+  release at P1's fall, the share's start) depends on how each unit's bottom plate is held at
+  rest: a selected unit through its gate's nfet and the line's nfet, an unselected one through its
+  own pull-down, and with minimum-width switches on the small bits these R C differed from bit to
+  bit, so the set of bits, not only the number of units, set TX's charge before the share. In the
+  scratch bench (ideal VT and phases, TX on 2.65 fF, tt) V(TXA) - V(TXB) just after the release
+  read +29.7 uV at code 31 and -33.1 uV at 32 (-0.13 uV at both for the DAC on main, whose drivers
+  hold every unit through one nfet whatever the code); it stayed through the share, at reltol 1e-8
+  as at 1e-6. An ideal VT in the calibration's bank deck raised the carry at 32 by ~0.03 LSB for
+  both DACs and left the gap of ~0.05 (single-VIC increments, 0.1 uV resolution): not the
+  follower. The nfet switches above share the topology; that they failed by this mechanism, not
+  their threshold, is an inference (not rerun).
+  Fix: both nfets of every bit scale with its weight, W = 0.42 um a unit (13.44 on bit 5); the line
+  nfet W = 4. The difference after the release read -0.75 and -0.07 uV at codes 31 and 32. The
+  calibration bench gave carry steps 0.966, 1.009, 1.015 (I) and 1.005, 1.002, 0.998 (Q), DNL
+  0.034, code_err_lsb 0.600 at tt; 0.011 and 0.660 at ff_hot. The wider switches draw more from
+  VT at a share: the vt_loop bench's dip rose from 29 to 109 mV and its recovery from 0.84 to
+  1.66 us (vt_pm 87.5 deg). A copy with the pfets back at 1.68 / 0.84 / 0.42 still dipped 102 mV
+  and its share-state loop measure found no crossover; not pursued. ss_cold not run. That DAC
+  (branch trim-tg, commit 19c6f0f, 85 transistors) took 41.2 s of CPU against 43.9 s for the DAC
+  on main on a one-period copy of channel run A run side by side (34.9 against 40.4 s for the first
+  cut), and is not adopted: its saving is small and VT's deeper dip is not judged at ss_cold.
+
 Whole channel
 -------------
 
@@ -375,6 +405,111 @@ Channel runs stopped by the bench's own clock limit in CI
   the sign-off running at once, a 60-period run takes about four times its CPU time.
   Fix: no clock limit in runs.py (a run's length is its stop time, and signoff bounds each bench
   by its minutes entry: channel 110, rejection and model 90). Not yet rerun in CI.
+
+Run time
+--------
+
+CI run of 31f00f1 stopped by CI's 120-minute limit on a slower machine
+  Seen: `.ci/run` on clean clones of 31f00f1 on a machine of 8 cores of AMD EPYC family 23 at
+  2.0 GHz under KVM (one 8 MiB L3) stopped at 5467 s and 7059 s with no verdict. In the longer run
+  the three channel corners and three rejection samples had finished after 117 min and the trim
+  bench had just started. The CI run of 15f305d had taken 87 min on the earlier machine.
+  Cause: the machine. A 4-period copy of channel run A (tt, 6.35 periods of simulated time) took
+  140 s of CPU alone, against 74.7 s on the earlier machine: ~20 s a period. With eight runs at
+  once a period took ~36 s of CPU, so eight runs do the work of 4.4 runs alone (scratch copies of
+  the rejection runs of mismatch samples 2 and 4, tt, 10 periods).
+  A whole run of `.ci/run` on a clean clone of e909fea with no time limit took 217 min (12998 s)
+  and about 1630 CPU-min of ngspice, read from /proc every 5 s (channel 587, rejection 614, trim
+  253, calib 51, comparator 30, the rest under 13 each). signoff failed the row rej2f: samples 1 and 2 waited behind the channel's
+  60-period runs and had not finished at the rejection bench's 110 minutes. The other 32 rows
+  were met; the figures compared (function, phase, model, offset, rej2f of samples 4 and 5) equal
+  those of the CI run of 15f305d. signoff/demod.toml passed.
+  How the machine scales, from N copies at once of a one-period copy of channel run A (tt, 33.5 us
+  of simulated time, deck of the CI clone of e909fea), CPU seconds per copy:
+
+  ===== ========== ==============================
+  N     CPU s      work done, in copies alone
+  ===== ========== ==============================
+  1     38.1, 42.2 1
+  2     36.0       2.2
+  4     48.1       3.3
+  6     55.1       4.3
+  8     62.2       5.1
+  ===== ========== ==============================
+
+  So the eight cores do the work of about five alone, each of them about half as fast as a core
+  of the earlier machine.
+  Where a period's CPU goes: with both trim DACs stubbed by their capacitors alone, the same copy
+  took 30.1 s of CPU against 47.6 s for the full deck run beside it (load time 17.5 s against
+  27.6 s, iterations 13974 against 14956), as the earlier 4-period copies did (README section 4).
+  Fix: none yet. The runs would need about half of their present CPU to fit. No change tried so
+  far keeps the figures (the two notes below, and the trim DAC with static code switches above);
+  the rows' sample counts, corners and 60-period runs are the specification's.
+
+Looser time-step control moved the integrators by up to 5.4 mV
+  Seen: ngspice sets trtol to 1 in any deck with an XSPICE device, the channel's d_cosim among
+  them. With ``set xtrtol=7`` (ngspice's default trtol) copies of channel runs A and C over 10
+  periods took 219 and 229 s of CPU against 374 and 375 s, but the integrators moved by up to
+  5.4 mV, and (A - C) / 2, which holds the 2f leak, read 0.72 mV (I) and 1.19 mV (Q) against
+  0.007 and 0.078 mV. xtrtol=3 moved run A's by up to 2.1 mV (scratch runs, tt, reltol 3e-4).
+  Cause: not separated. 945 of the 1638 accepted steps in a period are shorter than 0.1 ns, all
+  within 80 ns after one of the clock's eight edges, where the bank's switches move charge onto
+  the integrators (scratch run, tt); that the looser control loses that charge is an inference.
+  Fix: none. The decks keep the trtol of 1.
+
+A 10-period rejection run read up to 4 dB less
+  Seen: rej2f_db of mismatch samples 2 and 4 at tt was 61.992 and 69.052 at 10 periods, against
+  66.016 and 69.794 at the bench's 20 (scratch copies of the rejection decks of the CI clone of
+  31f00f1). At 10 periods the 1f was 3.27 mV on I and 3.30 mV on Q at sample 2 and its Q leak
+  36.9 uV; at sample 4 the 1f halved from 20 periods to 10 and the leak fell only from 27.9 to
+  16.5 uV (Q).
+  Cause: the 2f leak holds a part that does not grow with the integrators as the 1f does; not
+  separated.
+  Fix: none. The rejection bench stays at 20 periods, so that its figure keeps its meaning.
+
+The same CI run took 1.4 to 2 times the CPU a run two hours later on the same machine
+  Seen: `.ci/run` on clean clones, the machine of 8 cores of AMD EPYC family 25 at 2.45 GHz with
+  nothing else running, read from /proc every 5 s. On 4a7617e (started 12:38 UTC) the channel's
+  60-period runs took 13.7 to 19.2 CPU-min each (17.3 to 19.2 for the eight that started first)
+  and the rejection runs 4.4 to 7.8, and the whole run 95 min. On 6ad9763 (started 14:43 UTC, the
+  same circuits and benches, text changes only) the eight channel runs of ss_cold and ff_hot took
+  24.6 to 32.1 CPU-min (ss_cold A 32.1 against 18.3, ff_hot A 24.6 against 17.8) and the six
+  rejection runs that finished 11.5 to 13.9, with eight ngspice processes at once in both; after
+  60 min the channel's tt runs had not finished (27.6 to 32.6 CPU-min so far), and the run was
+  stopped. The phases bench at tt alone then took 288 s of CPU, against 2.8 CPU-min with the
+  machine full in the run of 4a7617e.
+  Cause: not separated. No steal time was counted in /proc/stat and no other process ran, so the
+  host's own load or clock is the likely cause (an inference).
+  Fix: none. The whole CI run needs 95 min on this machine at its faster speed and would need
+  about 160 min at the slower one (an estimate: 95 min times 1.7, between the ratios of the
+  ss_cold and ff_hot channel runs, 1.64 for the four that started first in both runs and 1.87 for
+  all eight).
+
+A non-overlap stage with its interlock shared by family saved 16 % of one period, not of a run
+  Seen: a stage whose four track latches (P1E) are set from one dead cell on the OR of the four
+  P1 phases, and whose four share latches (P2) from one dead cell on the OR of the four P2 phases
+  once the slot's track phase has risen (150 transistors and 6 delay cells against 208 and 12;
+  branch nov-shared, commit e1f620e). phase_gap read 35.83, 65.83 and 21.54 ns at tt, ss_cold and
+  ff_hot, power 22.93 uW at tt, and the sampling instants moved by under 14 ps (phases and power
+  benches, `signoff sim` in that branch). A one-period copy of channel run A took 38.3 s of CPU
+  against 45.3 s for the stage on main, run side by side (12547 against 14956 iterations); with
+  kit buffers in place of any stage, 27.1 s. The same family interlock with the share set from its
+  own family alone took 43.3 s.
+  Cause: a period's cost follows the number of separate bursts of switching after each clock edge
+  (the edge, the lead cell's fall ~20 ns later, the latches' sets ~57 ns later) more than the
+  stage's transistor count.
+  The 60-period runs did not follow the copy. In `.ci/run` on a clean clone of the stage merged
+  onto 4a7617e (commit e89dc9d, not kept), on a machine of 8 cores of AMD EPYC family 25 at
+  2.45 GHz, the six channel runs of the first wave (tt A, B and C, ss_cold A and B, ff_hot A) took
+  106.7 CPU-min against 108.5 for the same runs in the whole CI run of 4a7617e on that machine
+  (16.9 to 18.3 against 17.4 to 19.2 each, read from /proc every 5 s; eight runs at once in both,
+  all of them channel runs in the run of 4a7617e, seven and one rejection run in the other). The
+  run was stopped after 20 min.
+  Cause: not separated. The one-period copy includes the preset slot and the integrators' start,
+  where every latch sets at once; over 60 periods the bank's switching after each edge, which the
+  stage does not change, is most of the cost (an inference).
+  Fix: not adopted. A 2 % saving does not pay for the interlock between a demodulator's track and
+  share phases, which the shared stage leaves to the one-hot sequence (a slot apart).
 
 Layout
 ------

@@ -13,9 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import curves  # noqa: E402
+from aroquad.frontend import read_sweep  # noqa: E402
 
 IPH = 20e-9
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def main(folder, target):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     for corner in CORNERS:
-        rows = curves.read_sweep(Path(folder) / corner / "ac" / "ac.csv")
+        rows = read_sweep(Path(folder) / corner / "ac" / "ac.csv")
         frequency = [row[0] for row in rows]
         top.loglog(frequency, [1e3 * row[1] * IPH * 0.01 for row in rows], label=corner)
         bottom.semilogx(frequency, [row[2] for row in rows], label=corner)

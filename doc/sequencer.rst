@@ -39,7 +39,7 @@ channel benches drive MUTE, the codes and the comparator clock themselves.
      - 1
    * - half
      - out
-     - 1 during the search: the trim's fixed B unit rests, V_A - V_B rises half a step
+     - 1 during the search: one more B-side trim unit toggles, V_A - V_B falls half a step
      - 0
    * - selq
      - out

@@ -133,9 +133,19 @@ edge and maps them released at the chosen codes (offset) and at 32 (offset_befor
 The following table holds every row of the specification and the project's own rows with the
 figures of the CI run of commit 15f305d (`.ci/run` on a clean clone, `make test`: SIGNOFF PASS for
 signoff/aroquad.toml, 33 of 33 rows met, and for signoff/demod.toml; the parts not built yet stand in
-signoff/pending). Every figure is from the schematic (first-cut transistors, estimated wire loads)
-at the corner named, except the calibration row, whose figure comes from the model with its
-parameters simulated at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
+signoff/pending). The rows function_tt, function, phase, model, rej2f and rej2f_stretch are taken
+with the light IPH (1 + m1 sin w(t - t0) - m2 cos 2w(t - t0)) (runs B to D of benches/channel.py
+reverse m1, m2 or both; the phase and model rows take runs A and B), the 2f in cosine phase against
+the 1f as a sinusoidal modulation through a reflectance curve gives it, and with the CLK_IN rise
+that ends demodulator 0's slot 62.9 deg of the 1f after t0 (THETA0_DEG in benches/channel.py). The
+phase row is met under these conditions. With the 2f in sine phase against the 1f at this
+alignment it fails, because the logarithm's 1f x 2f product then lies in quadrature with the 1f:
+5.331 deg at tt, with function_tt still met at 57.88 dB (schematic; the channel bench run by
+`signoff sim signoff/aroquad.toml channel --corner tt` with the light's 2f term written as
++m2 sin 2w(t - t0), a change not kept). No bench runs the 2f in sine phase or another alignment.
+Every figure is from the schematic (first-cut transistors, estimated wire loads) at the corner
+named, except the calibration row, whose figure comes from the model with its parameters simulated
+at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
 (ff, 1.98 V, 70 C). The ten mismatch samples are at tt.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -193,8 +203,9 @@ crossing corners and the other open items stand in signoff/pending. The plan's r
 covers each finding are in doc/design_review.rst, and each design failure met so far is noted in
 doc/failures.rst. doc/crossings.rst holds the crossings run of commit c857b5b.
 
-The front end's response per % of modulation at 20 nA below was drawn by `make curves` before the
-repairs of the review (transmission-gate select, wire loads) and has not been redrawn since.
+The front end's response per % of modulation at 20 nA below was drawn by `make curves` at commit
+7acc373 (schematic, the curves bench's .ac at 20 points a decade). The datasheet, doc/datasheet.rst,
+gives the pins, operating conditions, main characteristics and timing of the channel.
 
 ![front-end response](doc/img/front_end_ac.png)
 
@@ -229,6 +240,18 @@ with kit buffers in place of the interlocked non-overlap stage. A trim DAC with 
 code switches took 58.7 s but lost 3 to 7 % of a step at its carries (doc/failures.rst) and is not
 used. Below 50 min the runs would need about 400 CPU-min.
 
+The CI run of commit 4a7617e (`.ci/run` on a clean clone, empty HOME, nothing else running), on a
+machine of 8 cores of AMD EPYC family 25 at 2.45 GHz (one 32 MiB L3, KVM), took 95 min of wall time
+(5704 s): the spec group 4875 s and the planted faults 780 s, SIGNOFF PASS for both configurations,
+with each row's worst, least and greatest figure equal to those of the table in section 3.
+The fault demod_cs_small repeats the calibration bench at the three corners, two at a time. The run's
+ngspice processes took about 650 CPU-min (rejection 226, channel 204, trim 101, calib 40, the
+fault's calib 38, comparator 27, the rest under 8 each; read from /proc every 5 s), with at most
+9.2 GB in use. Eight ngspice processes ran until 75 min; from there to the end the long single
+runs of the calib and comparator benches, then the fault's, kept three cores busy on average.
+A run of the same circuits two hours later on the same machine took 1.4 to 2 times the CPU a
+run and was stopped after 60 min (doc/failures.rst, section Run time).
+
 `make crossings` took 192.1 CPU-min and 31 min of wall time at commit c857b5b (seven crossings side
 by side).
 
@@ -244,4 +267,4 @@ by side).
 | flow/ | the logic's flow script, its configuration and timing constraints |
 | layout/ | the demodulator's layout: its klayout.db script, the Magic step and the committed layout/demod.mag |
 | signoff/ | the locked limits, the configurations (aroquad.toml; demod.toml for the drawn demodulator) and the pending list; signoff/slow holds configurations of runs outside CI (trim, the comparator's offset samples, crossings) |
-| doc/ | design review table, design failure notes, the sequencer's interface (doc/sequencer.rst), the demodulator layout (doc/layout.rst), the crossings record (doc/crossings.rst, `make crossings`) |
+| doc/ | the datasheet (doc/datasheet.rst), design review table, design failure notes, the sequencer's interface (doc/sequencer.rst), the demodulator layout (doc/layout.rst), the crossings record (doc/crossings.rst, `make crossings`) |
