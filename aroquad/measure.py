@@ -1,12 +1,14 @@
 # ================================================================================================
-# measure.py -- four-run 1f response, 2f leak and phase of the channel
+# measure.py -- three-run 1f response, 2f leak and phase of the channel
 # ================================================================================================
-"""The channel is run four times from one operating point, with the 1f and 2f terms of the light
-in every sign pair: A (+1f +2f), B (-1f +2f), C (+1f -2f), D (-1f -2f).
+"""The channel is run three times from one operating point: A (+1f +2f), B (-1f +2f) and C with the
+2f alone at the other sign (-2f).
 
-    1f response = (A - B + C - D) / 4        2f leak = (A + B - C - D) / 4
+    1f response = (A - B) / 2        2f leak = ((A + B) / 2 - C) / 2
 
-Offsets, even powers of either term and the logarithm's 1f x 2f product cancel exactly in both.
+Offsets and even powers of the 2f cancel in both. The 1f response holds the logarithm's 1f x 2f
+product, as the light with its 2f gives it; the leak holds none of it, since (A + B) / 2 cancels
+every term odd in the 1f. Only terms in the 1f's square (1e-4 of the light) are left in the leak.
 Demodulator k samples at t_k, a quarter period after demodulator k-1, so with the 1f at the
 amplifier output a sin(w t + phi):  I = V0 - V180 = 2 a sin(w t0 + phi),  Q = V90 - V270 = 2 a cos(w t0 + phi),
 and phi = atan2(I, Q) - w t0.
@@ -15,8 +17,8 @@ and phi = atan2(I, Q) - w t0.
 import math
 import re
 
-RUNS = ("A", "B", "C", "D")
-SIGNS = {"A": (+1, +1), "B": (-1, +1), "C": (+1, -1), "D": (-1, -1)}
+RUNS = ("A", "B", "C")
+SIGNS = {"A": (+1, +1), "B": (-1, +1), "C": (0, -1)}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:at\s*=.*)?$")
 
 
@@ -46,21 +48,23 @@ def read_values(text, names):
 
 
 # ------------------------------------------------------------------------------------------------
-# Four runs
+# Three runs
 # ------------------------------------------------------------------------------------------------
 
 def combine(runs):
-    """runs: {'A': (I, Q), ...} in volts. Returns ((I1, Q1), (I2, Q2), (I0, Q0)): the 1f response, the
-    2f leak and the offset, each as the change of I and Q that the stimulus made."""
+    """runs: {'A': (I, Q), 'B': ..., 'C': ...} in volts. Returns ((I1, Q1), (I2, Q2), (I0, Q0)): the 1f
+    response, the 2f leak and the offset, each as the change of I and Q that the stimulus made."""
     if set(runs) != set(RUNS):
-        raise MeasureError(f"four runs A B C D are needed, got {', '.join(sorted(runs)) or 'none'}")
+        raise MeasureError(f"three runs A B C are needed, got {', '.join(sorted(runs)) or 'none'}")
     for name, pair in runs.items():
         if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
             raise MeasureError(f"run {name} has no finite I and Q")
-    parts = []
-    for weights in ({"A": 1, "B": -1, "C": 1, "D": -1}, {"A": 1, "B": 1, "C": -1, "D": -1}, {"A": 1, "B": 1, "C": 1, "D": 1}):
-        parts.append(tuple(sum(weights[name] * runs[name][axis] for name in RUNS) / 4 for axis in (0, 1)))
-    return tuple(parts)
+    a, b, c = (runs[name] for name in RUNS)
+    first = tuple((a[axis] - b[axis]) / 2 for axis in (0, 1))
+    both = tuple((a[axis] + b[axis]) / 2 for axis in (0, 1))
+    leak = tuple((both[axis] - c[axis]) / 2 for axis in (0, 1))
+    offset = tuple((both[axis] + c[axis]) / 2 for axis in (0, 1))
+    return first, leak, offset
 
 
 def pair_outputs(values):

@@ -57,22 +57,23 @@ CALIBRATION = 32e-3          # the sequencer's whole calibration: the lower end 
 # Comparator
 # ------------------------------------------------------------------------------------------------
 RAMP_STEP = 6e-3 / 200       # the comparator bench's ramp, V a strobe
+# Each half of the ramp runs on its own (a process each): 80 us from the ramp's start at 0.8 us,
+# 203 strobes, the last at 81.8 us, past the ramp's far end.
+RAMP_STROBES = 203
+RAMP_STOP = 82e-6
 DRAIN = 0.25                 # input pair's drains in the .noise
 CIRCUIT = ROOT / "benches/comparator_ramp.sp"   # shared with benches/comparator.sp
 
 
-def comparator_deck(env):
-    """The comparator bench's circuit: one strobe for the window, then its ramp at 0.25 ns."""
-    return f"""aroquad calibration: comparator trip points and integration window
-.include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
-.include "{CIRCUIT}"
-
-.control
-set num_threads=1
-save v0 v180 clk out sp_src sn_src vdd v(xcmp.rst) v(xcmp.lp) v(xcmp.ln)
-
-* window: +1 mV on floating integrators, the second strobe (CLK rises at 1.4 us)
+def comparator_deck(env, falling):
+    """The comparator bench's circuit and ramp at 0.25 ns, one half a run: the window of one decision
+    and the rising half (-3 to +3 mV), or the falling half (+3 to -3 mV) from a high decision. The
+    halves see the strobes at the same differences as the bench's whole ramp."""
+    if falling:
+        window, ramp, trip = "", "alterparam d0=3m\nalterparam d1=-3m\nalterparam ic_q=1", "fall"
+        names = "vd"
+    else:
+        window = """* window: +1 mV on floating integrators, the second strobe (CLK rises at 1.4 us)
 tran 0.1n 1.8u 0 0.25n
 let half  = v(vdd)[0] / 2
 let risen = 0.1 * v(vdd)[0]
@@ -84,27 +85,33 @@ meas tran cm_window find vcm at=$&t_release
 let window_ns = (t_latch - t_release) * 1e9
 set window = $&window_ns
 set cmw = $&cm_window
+"""
+        ramp, trip = "alterparam d0=-3m\nalterparam d1=3m\nalterparam ic_q=0", "rise"
+        names = "vd window_ns cm_window"
+    restore = "" if falling else "let window_ns = $window\nlet cm_window = $cmw\n"
+    return f"""aroquad calibration: comparator, {'falling' if falling else 'window and rising'} half of the ramp
+.include "{env['SIGNOFF_HEADER']}"
+.include "{env['SIGNOFF_NETLIST']}"
+.include "{CIRCUIT}"
 
-* ramp through 1 kOhm, -3 .. +3 .. -3 mV over 400 strobes, maximum step 0.25 ns
-alterparam d0=-3m
-alterparam d1=3m
+.control
+set num_threads=1
+save v0 v180 clk out sp_src sn_src vdd v(xcmp.rst) v(xcmp.lp) v(xcmp.ln)
+
+{window}
+* half ramp through 1 kOhm over {RAMP_STROBES} strobes, maximum step 0.25 ns
+{ramp}
 alterparam rsrc=1k
-alterparam ic_q=0
-alterparam np=405
+alterparam np={RAMP_STROBES}
 reset
-tran 1n 163u 0 0.25n
+tran 1n {RAMP_STOP:g} 0 0.25n
 let half = v(vdd)[0] / 2
 let vds  = v(sp_src) - v(sn_src)
 let tper = 400e-9
-meas tran t_up   when v(out)=$&half rise=1 td=1u
-meas tran t_down when v(out)=$&half fall=1 td=81u
-let t_clk_up   = 1e-6 + floor((t_up - 1e-6) / tper) * tper
-let t_clk_down = 1e-6 + floor((t_down - 1e-6) / tper) * tper
-meas tran vd_up   find vds at=$&t_clk_up
-meas tran vd_down find vds at=$&t_clk_down
-let window_ns = $window
-let cm_window = $cmw
-print vd_up vd_down window_ns cm_window
+meas tran t_trip when v(out)=$&half {trip}=1 td=1u
+let t_clk = 1e-6 + floor((t_trip - 1e-6) / tper) * tper
+meas tran vd find vds at=$&t_clk
+{restore}print {names}
 .endc
 .end
 """
@@ -189,6 +196,7 @@ RUNS = ((calib.ZERO_CODE, LEVEL_START), (calib.ZERO_CODE, SLOPE_START)) + tuple(
     (code, LEVEL_START) for code in calib.MAPPED if code != calib.ZERO_CODE)
 STEP = 100e-9                # print step, also the largest time step
 RELTOL = 1e-5
+BANK_DECKS = 3               # processes that share the nine runs
 PAIRS = {"i": (0, 2), "q": (1, 3)}
 
 
@@ -277,21 +285,26 @@ def main():
     env = runs.environment()
     base = Path(env["SIGNOFF_DIR"])
 
-    # Three ngspice processes, two at a time; at tt 12.2 CPU-min in all with the sweep, 6.4 min of
-    # wall time (7.7 CPU-min with the earlier maps at 0, 32 and 63):
-    #   comparator, ~6 min: the window of one decision and the trip points on the ramp (400 strobes);
+    # Six ngspice processes, each in a slot, weighted by its simulated time:
+    #   comparator, two halves of the ramp (200 strobes each), the window of one decision with the
+    #     rising half;
     #   noise, seconds: the .noise of the input stage over the band that the window sets, so after it;
-    #   bank, ~6 min beside the comparator: nine one-period runs at reltol 1e-5, slopes and carry levels.
-    with ThreadPoolExecutor(2) as pool:
-        comparator_job = pool.submit(runs.run, comparator_deck(env), base / "comparator",
-                                     ["vd_up", "vd_down", "window_ns", "cm_window"])
-        bank_job = pool.submit(runs.run, bank_deck(env), base / "bank", bank_names())
-        trips = comparator_job.result()
-        window = trips["window_ns"] * 1e-9
+    #   bank, nine one-period runs at reltol 1e-5 in three decks of three: slopes and carry levels.
+    groups = [RUNS[n::BANK_DECKS] for n in range(BANK_DECKS)]
+    with ThreadPoolExecutor(2 + BANK_DECKS) as pool:
+        rising_job = pool.submit(runs.run, comparator_deck(env, False), base / "comparator_rising",
+                                 ["vd", "window_ns", "cm_window"], RAMP_STOP)
+        falling_job = pool.submit(runs.run, comparator_deck(env, True), base / "comparator_falling", ["vd"], RAMP_STOP)
+        bank_jobs = [pool.submit(runs.run, bank_deck(env, group), base / f"bank{n}", bank_names(group), len(group) * RUN)
+                     for n, group in enumerate(groups)]
+        rising = rising_job.result()
+        window = rising["window_ns"] * 1e-9
         band = calib.noise_band(window, CALIBRATION)
-        noise = pool.submit(runs.run, noise_deck(env, band, trips["cm_window"]), base / "noise",
+        noise = pool.submit(runs.run, noise_deck(env, band, rising["cm_window"]), base / "noise",
                             ["noise_uv", "drain_ua"]).result()
-        values = bank_job.result()
+        falling = falling_job.result()
+        values = {name: value for job in bank_jobs for name, value in job.result().items()}
+    trips = {"vd_up": rising["vd"], "vd_down": falling["vd"], "cm_window": rising["cm_window"]}
 
     comparator = calib.Comparator.from_ramp(trips["vd_up"], trips["vd_down"], RAMP_STEP, noise["noise_uv"] * 1e-6)
     trims = calib.trims_from_maps(bank_runs(values), PAIRS)

@@ -3,9 +3,9 @@
 # ================================================================================================
 """Command bench of the whole channel at the corner and mismatch sample that signoff hands it.
 
-The Icarus run inside d_cosim can't be reset within one ngspice process, so each of the four
-stimulus runs (A to D) is an ngspice process of its own; with one header and one seed they draw
-the same mismatch. The .ac reference of pixel and amplifier is one more run, without the logic.
+The Icarus run inside d_cosim can't be reset within one ngspice process, so each of the three
+stimulus runs (A, B and C, aroquad/measure.py) is an ngspice process of its own; with one header and
+one seed they draw the same mismatch. The .ac reference of pixel and amplifier is one more run, without the logic.
 With --phase the bench also compares the 1f phase with the .ac and runs the model against its own
 runs A and B: the front end from the .ac at 1f to 7f, each integrator's step from one-period maps
 of the bank in the channel's analog part (two more runs).
@@ -239,7 +239,7 @@ def print_steps(steps):
 
 
 # ------------------------------------------------------------------------------------------------
-# Transient runs A to D
+# Transient runs A, B and C
 # ------------------------------------------------------------------------------------------------
 
 def tran_deck(env, name, periods):

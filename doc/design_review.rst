@@ -69,10 +69,10 @@ The findings are listed in the following table.
      - high
      - A 2f leak taken as (A - C)/2 keeps the logarithm's 1f x 2f product, so an ideal channel reads 39.5 to
        45 dB.
-     - Four runs A (+1f +2f), B (-1f +2f), C (+1f -2f), D (-1f -2f) with the modulation faded in; 1f =
-       (A - B + C - D)/4, leak = (A + B - C - D)/4.
+     - Three runs A (+1f +2f), B (-1f +2f) and C (-2f alone) with the modulation faded in; 1f =
+       (A - B)/2, leak = ((A + B)/2 - C)/2, which holds no part odd in the 1f.
      - ``channel`` and ``rejection`` benches; tests/test_measure.py on synthetic runs with a known leak, a
-       known product and none.
+       known product, a term in the 1f's square and none.
    * - R7
      - medium
      - The MUTE switch across Cf makes a unity-gain loop whose margin drops to ~20 deg with a 0.25 to 0.8

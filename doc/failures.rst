@@ -465,7 +465,8 @@ A 10-period rejection run read up to 4 dB less
   16.5 uV (Q).
   Cause: the 2f leak holds a part that does not grow with the integrators as the 1f does; not
   separated.
-  Fix: none. The rejection bench stays at 20 periods, so that its figure keeps its meaning.
+  Fix: none in the circuit. The rejection bench first stayed at 20 periods; it now runs 10 (note
+  "Landing CI stopped at its 7200 s"), where the rows read the lower figure.
 
 The same CI run took 1.4 to 2 times the CPU a run two hours later on the same machine
   Seen: `.ci/run` on clean clones, the machine of 8 cores of AMD EPYC family 25 at 2.45 GHz with
@@ -484,6 +485,30 @@ The same CI run took 1.4 to 2 times the CPU a run two hours later on the same ma
   about 160 min at the slower one (an estimate: 95 min times 1.7, between the ratios of the
   ss_cold and ff_hot channel runs, 1.64 for the four that started first in both runs and 1.87 for
   all eight).
+
+Landing CI stopped at its 7200 s
+  Seen: the CI run of the commits up to caed547 (the earlier try's figures and notes on top of
+  5ad85cb) did not finish within CI's 7200 s; the whole run of 4a7617e had taken 95 min on this
+  machine at its faster speed (the note before). The machine ran slow again on 2026-12-25: the
+  channel bench's three 60-period runs at tt took 32.6 CPU-min each beside the rejection bench,
+  against 17.3 to 19.2 in that CI run, and the phases bench alone took 146 s of CPU, against 116 s
+  two hours earlier (`signoff sim`, tt).
+  Cause: about 650 CPU-min of ngspice in the whole run, which needs the machine's faster speed to
+  fit within 120 min.
+  Fix: less simulated time, with every row's limit, corner, sample count and the channel's 60
+  periods kept. The stimulus runs are three, A (+1f +2f), B (-1f +2f) and C (-2f alone), in place
+  of four (aroquad/measure.py), and the rejection bench runs 10 periods, not 20 (note "A 10-period
+  rejection run read up to 4 dB less"). The
+  calibration bench runs each half of the comparator's ramp and three decks of its bank maps as
+  processes of their own, so that it and the planted fault demod_cs_small take less wall time, and
+  the benches with the longest single runs or chains of runs start first (``minutes``). The
+  channel bench at tt read function 79.47 dB against 74.71 with four runs, 1f 16.841 mV against
+  17.01 (the 1f now holds the logarithm's 1f x 2f product, as runs A and B give it), and phase and
+  model equal to the digit, since runs A and B are unchanged; the rejection bench read 56.774 to
+  69.346 dB over the ten samples, against 64.311 to 78.533 at 20 periods with four runs (181 CPU-min
+  for its thirty runs on the slow machine; `signoff sim`, tt, schematic). The leak that sets both
+  figures is 8 to 67 uV, near the ~20 uV by which one run's integrators move between reltol 3e-4
+  and 1e-4, so either method's figure is good to a few dB.
 
 A non-overlap stage with its interlock shared by family saved 16 % of one period, not of a run
   Seen: a stage whose four track latches (P1E) are set from one dead cell on the OR of the four

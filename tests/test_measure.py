@@ -1,5 +1,5 @@
 # ================================================================================================
-# test_measure.py -- four-run combination, rejection and phase
+# test_measure.py -- three-run combination, rejection and phase
 # ================================================================================================
 import math
 
@@ -10,11 +10,13 @@ from aroquad import measure
 FREQUENCY = 100e3
 
 
-def synthetic(first, leak, product=(0.0, 0.0), offset=(0.0, 0.0)):
-    """I and Q of the four runs for a channel with a known 1f response, 2f leak, 1f x 2f product and offset."""
+def synthetic(first, leak, product=(0.0, 0.0), offset=(0.0, 0.0), square=(0.0, 0.0)):
+    """I and Q of the three runs for a channel with a known 1f response, 2f leak, 1f x 2f product,
+    offset and a term in the 1f's square."""
     runs = {}
     for name, (sign1, sign2) in measure.SIGNS.items():
-        runs[name] = tuple(sign1 * first[k] + sign2 * leak[k] + sign1 * sign2 * product[k] + offset[k] for k in (0, 1))
+        runs[name] = tuple(sign1 * first[k] + sign2 * leak[k] + sign1 * sign2 * product[k] + offset[k]
+                           + sign1 * sign1 * square[k] for k in (0, 1))
     return runs
 
 
@@ -22,17 +24,35 @@ def synthetic(first, leak, product=(0.0, 0.0), offset=(0.0, 0.0)):
 # combine
 # ------------------------------------------------------------------------------------------------
 
+def test_runs_are_two_signs_of_the_1f_with_the_2f_and_the_2f_alone_at_the_other_sign():
+    assert measure.SIGNS == {"A": (+1, +1), "B": (-1, +1), "C": (0, -1)}
+
+
 def test_combine_separates_response_leak_and_offset():
     runs = synthetic(first=(3e-3, -4e-3), leak=(2e-6, -7e-6), product=(5e-4, 2e-4), offset=(1.5e-3, -0.8e-3))
     first, leak, offset = measure.combine(runs)
-    assert first == pytest.approx((3e-3, -4e-3), abs=1e-15)
+    # the product stays in the 1f response with the 2f at +, and leaves the leak
+    assert first == pytest.approx((3.5e-3, -3.8e-3), abs=1e-15)
     assert leak == pytest.approx((2e-6, -7e-6), abs=1e-15)
     assert offset == pytest.approx((1.5e-3, -0.8e-3), abs=1e-15)
+
+
+def test_combine_takes_half_a_square_term_into_leak_and_offset():
+    _, leak, offset = measure.combine(synthetic(first=(1e-3, 1e-3), leak=(0.0, 0.0), square=(4e-6, -2e-6)))
+    assert leak == pytest.approx((2e-6, -1e-6), abs=1e-15)
+    assert offset == pytest.approx((2e-6, -1e-6), abs=1e-15)
 
 
 def test_combine_keeps_the_sign_of_a_leak():
     first, leak, _ = measure.combine(synthetic(first=(1e-3, 1e-3), leak=(-3e-6, 3e-6)))
     assert leak[0] == pytest.approx(-3e-6) and leak[1] == pytest.approx(3e-6)
+    first, leak, _ = measure.combine(synthetic(first=(1e-3, 1e-3), leak=(3e-6, -3e-6)))
+    assert leak[0] == pytest.approx(3e-6) and leak[1] == pytest.approx(-3e-6)
+
+
+def test_combine_keeps_the_sign_of_the_response():
+    first, _, _ = measure.combine(synthetic(first=(2e-3, -1e-3), leak=(0.0, 0.0)))
+    assert first == pytest.approx((2e-3, -1e-3))
 
 
 def test_combine_swapped_runs_are_not_a_leak_free_channel():
@@ -42,9 +62,10 @@ def test_combine_swapped_runs_are_not_a_leak_free_channel():
     assert abs(leak[0]) > 1e-3
 
 
-@pytest.mark.parametrize("runs", [{}, {"A": (1, 2), "B": (1, 2), "C": (1, 2)},
-                                  {"A": (1, 2), "B": (1, 2), "C": (1, 2), "D": (1, float("nan"))},
-                                  {"A": (1, 2), "B": (1, 2), "C": (1, 2), "D": (1,)}])
+@pytest.mark.parametrize("runs", [{}, {"A": (1, 2), "B": (1, 2)},
+                                  {"A": (1, 2), "B": (1, 2), "C": (1, 2), "D": (1, 2)},
+                                  {"A": (1, 2), "B": (1, 2), "C": (1, float("nan"))},
+                                  {"A": (1, 2), "B": (1, 2), "C": (1,)}])
 def test_combine_refuses_missing_or_garbled_runs(runs):
     with pytest.raises(measure.MeasureError):
         measure.combine(runs)

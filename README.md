@@ -88,8 +88,8 @@ Blocks, one file each in spice/, and the logic in rtl/, are given in the followi
 | logic top | rtl/aroquad_logic.sv | phase counter and sequencer: the top of the flow |
 | logic flow | flow/ | OpenROAD flow of aroquad_logic on sky130hd, timed at the slow and fast corners |
 
-The four-run method of the channel bench (runs A to D with the 1f and 2f in each sign pair) is in
-aroquad/measure.py; the trim search with its affine settling map is in aroquad/sar.py.
+The three-run method of the channel bench (runs A and B with the 1f at either sign under the 2f,
+run C with the 2f alone at the other sign) is in aroquad/measure.py; the trim search with its affine settling map is in aroquad/sar.py.
 
 The behavioural model (aroquad/model.py) takes the log of the light before the front end's
 dynamics, passes each harmonic of it (1f to 7f) through the .ac response of pixel and amplifier at
@@ -134,8 +134,8 @@ The following table holds every row of the specification and the project's own r
 figures of the CI run of commit 15f305d (`.ci/run` on a clean clone, `make test`: SIGNOFF PASS for
 signoff/aroquad.toml, 33 of 33 rows met, and for signoff/demod.toml; the parts not built yet stand in
 signoff/pending). The rows function_tt, function, phase, model, rej2f and rej2f_stretch are taken
-with the light IPH (1 + m1 sin w(t - t0) - m2 cos 2w(t - t0)) (runs B to D of benches/channel.py
-reverse m1, m2 or both; the phase and model rows take runs A and B), the 2f in cosine phase against
+with the light IPH (1 + m1 sin w(t - t0) - m2 cos 2w(t - t0)) (run B of benches/channel.py reverses
+m1, run C has the 2f alone with m2 reversed; the phase and model rows take runs A and B), the 2f in cosine phase against
 the 1f as a sinusoidal modulation through a reflectance curve gives it, and with the CLK_IN rise
 that ends demodulator 0's slot 62.9 deg of the 1f after t0 (THETA0_DEG in benches/channel.py). The
 phase row is met under these conditions. With the 2f in sine phase against the 1f at this
