@@ -20,7 +20,7 @@ SystemVerilog phase counter divides the 400 kHz clock into the four slots, and a
 non-overlap stage turns them into the bank's twelve switch phases.
 
 Every figure below is from the schematic (first-cut transistors, junction areas, estimated wire
-loads) unless it says otherwise, and names its run. The CI run is that of commit 15f305d (``.ci/run``
+loads) unless it says otherwise, and names its run. The CI run is that of commit 082127b (``.ci/run``
 on a clean clone, SIGNOFF PASS for signoff/aroquad.toml and signoff/demod.toml), whose rows the
 README's section 3 lists in full. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
@@ -89,9 +89,9 @@ front-end response at 1f, 20 nA                                       11.91 / 9.
 front-end -3 dB frequency, 20 nA                400 to 600 kHz        466.7 / 425.9 / 485.9    CI, frontend
                                                                       kHz
 amplifier gain at 100 kHz                       27 to 34 dB           29.50 / 29.53 / 29.39 dB CI, amp_ac
-1f vector after 60 periods, 1 % at 20 nA                              17.01 / 15.83 / 18.84 mV CI, channel
-2f rejection, no mismatch                       >= 40 dB              74.71 / 72.41 / 81.86 dB CI, channel
-2f rejection, 10 mismatch samples               >= 40 dB              64.31 to 78.53 dB        CI, rejection
+1f vector after 60 periods, 1 % at 20 nA                              16.84 / 15.61 / 18.61 mV CI, channel
+2f rejection, no mismatch                       >= 40 dB              79.47 / 74.94 / 80.72 dB CI, channel
+2f rejection, 10 mismatch samples               >= 40 dB              56.77 to 69.35 dB        CI, rejection
 1f phase against the .ac of the front end       <= 3 deg              0.155 / 0.008 / 0.054    CI, channel
                                                                       deg
 offset after the sequencer's search, 10 samples <= 3 mV               0.013 to 1.475 mV        CI, trim

@@ -409,6 +409,11 @@ Channel runs stopped by the bench's own clock limit in CI
 Run time
 --------
 
+Commits named in this section that the history does not hold (e909fea, 31f00f1, 4a7617e, 6ad9763,
+caed547, e89dc9d, e1f620e) belong to tries whose CI runs did not land. What they held and was kept
+is in commit d0ba250, whose circuits and benches are those of 4a7617e; the shared-interlock stage
+of e89dc9d and e1f620e was not kept.
+
 CI run of 31f00f1 stopped by CI's 120-minute limit on a slower machine
   Seen: `.ci/run` on clean clones of 31f00f1 on a machine of 8 cores of AMD EPYC family 23 at
   2.0 GHz under KVM (one 8 MiB L3) stopped at 5467 s and 7059 s with no verdict. In the longer run
@@ -500,15 +505,22 @@ Landing CI stopped at its 7200 s
   of four (aroquad/measure.py), and the rejection bench runs 10 periods, not 20 (note "A 10-period
   rejection run read up to 4 dB less"). The
   calibration bench runs each half of the comparator's ramp and three decks of its bank maps as
-  processes of their own, so that it and the planted fault demod_cs_small take less wall time, and
-  the benches with the longest single runs or chains of runs start first (``minutes``). The
+  processes of their own, so that it and the planted fault demod_cs_small take less wall time.
+  The benches' minutes were raised (channel 120, trim 118, comparator 116, calib 114) in the
+  expectation that signoff starts the largest first; it does not (it follows the order of the
+  rows, README section 4), and the values stay as time limits with room for the slot queue. The
   channel bench at tt read function 79.47 dB against 74.71 with four runs, 1f 16.841 mV against
   17.01 (the 1f now holds the logarithm's 1f x 2f product, as runs A and B give it), and phase and
   model equal to the digit, since runs A and B are unchanged; the rejection bench read 56.774 to
   69.346 dB over the ten samples, against 64.311 to 78.533 at 20 periods with four runs (181 CPU-min
   for its thirty runs on the slow machine; `signoff sim`, tt, schematic). The leak that sets both
-  figures is 8 to 67 uV, near the ~20 uV by which one run's integrators move between reltol 3e-4
-  and 1e-4, so either method's figure is good to a few dB.
+  figures is 0.5 to 67 uV over the samples, near the ~20 uV by which one run's integrators move
+  between reltol 3e-4 and 1e-4, so either method's figure is likely good to a few dB only (an
+  inference).
+  `.ci/run` on a clean clone of commit 082127b, which holds these changes, then passed in 74 min
+  (4414 s: the spec group 4001 s, the planted faults 368 s against 780 s) with about 535 CPU-min of
+  ngspice, its 60-period channel runs at 20.0 to 23.6 CPU-min each (README section 4). At the
+  speed of the 32.6 CPU-min runs above it would need about 110 min, an estimate.
 
 A non-overlap stage with its interlock shared by family saved 16 % of one period, not of a run
   Seen: a stage whose four track latches (P1E) are set from one dead cell on the OR of the four

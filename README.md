@@ -131,7 +131,7 @@ edge and maps them released at the chosen codes (offset) and at 32 (offset_befor
 ## 3. Results
 
 The following table holds every row of the specification and the project's own rows with the
-figures of the CI run of commit 15f305d (`.ci/run` on a clean clone, `make test`: SIGNOFF PASS for
+figures of the CI run of commit 082127b (`.ci/run` on a clean clone, `make test`: SIGNOFF PASS for
 signoff/aroquad.toml, 33 of 33 rows met, and for signoff/demod.toml; the parts not built yet stand in
 signoff/pending). The rows function_tt, function, phase, model, rej2f and rej2f_stretch are taken
 with the light IPH (1 + m1 sin w(t - t0) - m2 cos 2w(t - t0)) (run B of benches/channel.py reverses
@@ -150,10 +150,10 @@ at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function_tt, function: 2f rejection, no mismatch | >= 40 dB | 74.71 dB | 72.41 dB | 81.86 dB | channel, 60 periods |
+| function_tt, function: 2f rejection, no mismatch | >= 40 dB | 79.47 dB | 74.94 dB | 80.72 dB | channel, 60 periods |
 | phase: 1f phase against .ac | <= 3 deg | 0.155 deg | 0.008 deg | 0.054 deg | channel |
 | model: 1f of the model against the transistors | <= 0.5 dB | 0.107 dB | 0.143 dB | 0.133 dB | channel, runs A and B |
-| rej2f, rej2f_stretch: 10 mismatch samples | >= 40 dB (46 dB) | 64.31 to 78.53 dB | | | rejection, 20 periods |
+| rej2f, rej2f_stretch: 10 mismatch samples | >= 40 dB (46 dB) | 56.77 to 69.35 dB | | | rejection, 10 periods |
 | offset, offset_before: 10 mismatch samples | <= 3 mV (reported) | 0.013 to 1.475 mV, 0.013 to 0.372 mV (1) | | | trim, the sequencer's search |
 | amp_gain | 27 to 34 dB | 29.50 dB | 29.53 dB | 29.39 dB | amp_ac |
 | amp_pm | >= 55 deg | 90.8 deg | 91.8 deg | 90.1 deg | amp_loop |
@@ -179,17 +179,16 @@ The channel bench also printed these figures, which no row holds, in the same ru
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1f vector, four runs | 17.01 mV | 15.83 mV | 18.84 mV |
-| settled fraction of the 1f vector after 60 periods | 79.3 % | 79.3 % | 79.1 % |
-| I, Q offset at code 32, no mismatch | 0.64, 0.31 mV | 0.35, 0.17 mV | 0.73, 0.23 mV |
+| 1f vector, (A - B) / 2 | 16.84 mV | 15.61 mV | 18.61 mV |
+| settled fraction of the 1f vector after 60 periods | 78.5 % | 78.3 % | 78.1 % |
+| I, Q offset at code 32, no mismatch | 0.64, 0.30 mV | 0.35, 0.18 mV | 0.73, 0.23 mV |
 | track switch on-resistance, AOUT 0.3 to 0.7 V | 0.51 kOhm | 2.34 kOhm | 0.30 kOhm |
 | off-leakage into an integrating node | 0.008 pA | 0.004 pA | 0.54 pA |
 | integrator step a (demodulator 0), maps at reltol 1e-5 | 0.026800 | 0.026935 | 0.026650 |
 | step spread within the I and Q pairs | 0.0096, 0.0026 % | 0.0114, 0.0089 % | 0.0013, 0.0032 % |
 
 (1) Codes 31 to 33 and 6 to 8 of the 12 bits strobed on the transistor comparator, the others
-decided from the maps; 105 CPU-min for the ten samples in CI (7.8 to 13.0 a sample on the loaded
-machine). Without mismatch the search keeps codes 32 and 32 and leaves 0.011 mV (`make trim`). With
+decided from the maps; 108 CPU-min for the ten samples in CI. Without mismatch the search keeps codes 32 and 32 and leaves 0.011 mV (`make trim`). With
 mismatch the residual is the comparator's offset rounded to a step: the bank's own offsets are
 smaller (sigma 0.10 mV before the search, 0.56 mV after), so the search raises the offset of a
 sample whose comparator offset exceeds its bank's.
@@ -211,46 +210,42 @@ gives the pins, operating conditions, main characteristics and timing of the cha
 
 ## 4. Run time
 
-The CI run of commit 15f305d (`.ci/run` on a clean clone, empty HOME, nothing else running) took
-87 min of wall time (5224 s; the spec group of signoff/aroquad.toml 5150 s) on the machine's 8
-cores. That is over the 50 min that the project set itself and the specification's 30 min aim,
-both missed. Its ngspice processes took 662 CPU-min, 7.6 cores on average over the whole run, so
-the wall time is close to the CPU time over the cores. The most memory in use on the machine
-during it was 10.2 GB of 24 GB. The CPU of its ngspice runs by bench,
-read from /proc every second over the whole run (a run of under a second is missed):
+The CI run of commit 082127b (`.ci/run` on a clean clone, empty HOME, nothing else running), on a
+machine of 8 cores of AMD EPYC family 25 at 2.45 GHz (one 32 MiB L3, KVM), took 74 min of wall time
+(4414 s): the spec group of signoff/aroquad.toml 4001 s and its planted faults 368 s, SIGNOFF PASS
+for both configurations. That is over the 50 min that the project set itself and the
+specification's 30 min aim, both missed. Its ngspice processes took about 535 CPU-min, with at most
+8.4 GB in use on the machine. Eight ngspice processes ran until 65 min; from there the comparator
+bench's single runs and then the fault's calibration runs kept about four cores busy. The CPU of
+its ngspice runs by bench, read from /proc every 5 s (a run of under 5 s is missed):
 
-| bench | runs | CPU | largest run | largest process |
-|---|---|---|---|---|
-| rejection (10 samples, four 20-period runs each) | 40 | 250 CPU-min | 9.7 CPU-min | 0.52 GB |
-| channel (3 corners, four 60-period runs, .ac, maps, switches) | 23 | 229 CPU-min | 22.6 CPU-min | 0.53 GB |
-| trim (10 samples, 7.8 to 13.0 CPU-min a sample) | 96 | 105 CPU-min | 3.1 CPU-min | 0.56 GB |
-| calib (3 corners) | 8 | 38 CPU-min | 8.0 CPU-min | 1.86 GB |
-| comparator (3 corners) | 3 | 27 CPU-min | 9.0 CPU-min | 2.43 GB |
-| phases | 3 | 6.3 CPU-min | 2.6 CPU-min | 0.44 GB |
-| vt_loop, frontend, power, noise and the rest | 28 seen | under 4 CPU-min each | | 0.52 GB |
+| bench | runs seen | CPU | largest run |
+|---|---|---|---|
+| channel (3 corners, three 60-period runs, .ac, maps, switches) | 15 | 201 CPU-min | 23.6 CPU-min |
+| rejection (10 samples, three 10-period runs each) | 30 | 110 CPU-min | 4.3 CPU-min |
+| trim (10 samples) | 96 | 108 CPU-min | 2.9 CPU-min |
+| calib (3 corners, six processes each) | 15 | 40 CPU-min | 3.1 CPU-min |
+| planted fault demod_cs_small (calib at 3 corners) | 15 | 35 CPU-min | 3.0 CPU-min |
+| comparator (3 corners) | 3 | 26 CPU-min | 8.7 CPU-min |
+| phases | 3 | 7.7 CPU-min | 3.0 CPU-min |
+| vt_loop, power, frontend, demod_step and the rest | 12 seen | under 3 CPU-min each | |
 
-A 60-period channel run costs about 16 CPU-min at tt alone and 14 to 23 CPU-min with the machine
-full; `make channel` (the channel bench at tt) took 17.8 min of wall time and 71 CPU-min. In this
-run signoff held eight bench jobs (a corner or a sample each) at once and started the benches with
-the largest `minutes` first (seen in the process list, not read in signoff); within them the slot
-queue gives each free core to the heaviest waiting run. A 4-period copy of channel run A (scratch,
-tt, 74.7 s of CPU) spent 73 % of its analysis time in device evaluation, over 12835 time points of
-which 3464 were rejected; earlier scratch copies took 42 s without the two trim DACs and 30 s
-with kit buffers in place of the interlocked non-overlap stage. A trim DAC with static
-code switches took 58.7 s but lost 3 to 7 % of a step at its carries (doc/failures.rst) and is not
-used. Below 50 min the runs would need about 400 CPU-min.
+signoff held eight bench jobs (a corner or a sample each) at once and started them in the order of
+the rows that use them: channel and rejection first, then trim, the front-end decks, noise and
+calib, and the benches of the project's own rows, the comparator's among them, last (seen in the
+process list, not read in signoff). Within them the slot queue of aroquad/runs.py gives each free
+core to the heaviest waiting run.
 
-The CI run of commit 4a7617e (`.ci/run` on a clean clone, empty HOME, nothing else running), on a
-machine of 8 cores of AMD EPYC family 25 at 2.45 GHz (one 32 MiB L3, KVM), took 95 min of wall time
-(5704 s): the spec group 4875 s and the planted faults 780 s, SIGNOFF PASS for both configurations,
-with each row's worst, least and greatest figure equal to those of the table in section 3.
-The fault demod_cs_small repeats the calibration bench at the three corners, two at a time. The run's
-ngspice processes took about 650 CPU-min (rejection 226, channel 204, trim 101, calib 40, the
-fault's calib 38, comparator 27, the rest under 8 each; read from /proc every 5 s), with at most
-9.2 GB in use. Eight ngspice processes ran until 75 min; from there to the end the long single
-runs of the calib and comparator benches, then the fault's, kept three cores busy on average.
-A run of the same circuits two hours later on the same machine took 1.4 to 2 times the CPU a
-run and was stopped after 60 min (doc/failures.rst, section Run time).
+The machine's speed varies. A 60-period channel run took 20.0 to 23.6 CPU-min in this run, 17.3 to
+19.2 in the CI run of commit 4a7617e (a try that did not land, with the circuits and benches of
+commit d0ba250: 95 min, about 650 CPU-min with four stimulus runs and 20-period rejection runs), and 32.6 CPU-min at tt in `signoff sim signoff/aroquad.toml channel
+--corner tt` two hours before this run, with the rejection bench beside it. At that slowest speed
+the whole run would take about 110 min (an estimate from the ratio of the channel runs).
+A 4-period copy of channel run A (scratch, tt, 74.7 s of CPU) spent 73 % of its analysis time in
+device evaluation, over 12835 time points of which 3464 were rejected; earlier scratch copies took
+42 s without the two trim DACs and 30 s with kit buffers in place of the interlocked non-overlap
+stage. A trim DAC with static code switches took 58.7 s but lost 3 to 7 % of a step at its carries
+(doc/failures.rst) and is not used.
 
 `make crossings` took 192.1 CPU-min and 31 min of wall time at commit c857b5b (seven crossings side
 by side).
