@@ -140,9 +140,9 @@ the 1f as a sinusoidal modulation through a reflectance curve gives it, and with
 that ends demodulator 0's slot 62.9 deg of the 1f after t0 (THETA0_DEG in benches/channel.py). The
 phase row is met under these conditions. With the 2f in sine phase against the 1f at this
 alignment it fails, because the logarithm's 1f x 2f product then lies in quadrature with the 1f:
-5.331 deg at tt, with function_tt still met at 57.88 dB (schematic; the channel bench run by
-`signoff sim signoff/aroquad.toml channel --corner tt` with the light's 2f term written as
-+m2 sin 2w(t - t0), a change not kept). No bench runs the 2f in sine phase or another alignment.
+5.331 deg at tt, with function_tt still met at 57.88 dB (schematic; the channel bench, then of four
+stimulus runs, run by `signoff sim signoff/aroquad.toml channel --corner tt` with the light's 2f
+term written as +m2 sin 2w(t - t0), a change not kept). No bench runs the 2f in sine phase or another alignment.
 Every figure is from the schematic (first-cut transistors, estimated wire loads) at the corner
 named, except the calibration row, whose figure comes from the model with its parameters simulated
 at the corner. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
@@ -216,8 +216,10 @@ machine of 8 cores of AMD EPYC family 25 at 2.45 GHz (one 32 MiB L3, KVM), took 
 for both configurations. That is over the 50 min that the project set itself and the
 specification's 30 min aim, both missed. Its ngspice processes took about 535 CPU-min, with at most
 8.4 GB in use on the machine. Eight ngspice processes ran until 65 min; from there the comparator
-bench's single runs and then the fault's calibration runs kept about four cores busy. The CPU of
-its ngspice runs by bench, read from /proc every 5 s (a run of under 5 s is missed):
+bench's single runs and then the fault's calibration runs kept about four cores busy. The CI run
+of commit ec1d410, whose changes against 082127b are text only, passed in 76 min (4531 s, about
+549 CPU-min) with every figure equal to that run's. The CPU of the run of 082127b by bench, read
+from /proc every 5 s (a run of under 5 s is missed):
 
 | bench | runs seen | CPU | largest run |
 |---|---|---|---|
